@@ -1,0 +1,184 @@
+* cuasdac resistor core
+
+* One res_high_po unit: w = 2.85 um keeps the centre-pair mismatch under 0.5 % (3 sigma),
+* l = 26.85 um gives Ru = 3.2 kohm at tt, so K = 64 units make 50 ohm a side.
+.subckt cuasdac_unit a b sub
+xr a b sub sky130_fd_pr__res_high_po w=2.85 l=26.85
+.ends cuasdac_unit
+
+* Tap legs of 1 to 9 units, every unit its own instance
+.subckt cuasdac_leg1 drv out sub
+xu0 drv out sub cuasdac_unit
+.ends cuasdac_leg1
+
+.subckt cuasdac_leg2 drv out sub
+xu0 drv out sub cuasdac_unit
+xu1 drv out sub cuasdac_unit
+.ends cuasdac_leg2
+
+.subckt cuasdac_leg5 drv out sub
+xu0 drv out sub cuasdac_unit
+xu1 drv out sub cuasdac_unit
+xu2 drv out sub cuasdac_unit
+xu3 drv out sub cuasdac_unit
+xu4 drv out sub cuasdac_unit
+.ends cuasdac_leg5
+
+.subckt cuasdac_leg6 drv out sub
+xu0 drv out sub cuasdac_unit
+xu1 drv out sub cuasdac_unit
+xu2 drv out sub cuasdac_unit
+xu3 drv out sub cuasdac_unit
+xu4 drv out sub cuasdac_unit
+xu5 drv out sub cuasdac_unit
+.ends cuasdac_leg6
+
+.subckt cuasdac_leg9 drv out sub
+xu0 drv out sub cuasdac_unit
+xu1 drv out sub cuasdac_unit
+xu2 drv out sub cuasdac_unit
+xu3 drv out sub cuasdac_unit
+xu4 drv out sub cuasdac_unit
+xu5 drv out sub cuasdac_unit
+xu6 drv out sub cuasdac_unit
+xu7 drv out sub cuasdac_unit
+xu8 drv out sub cuasdac_unit
+.ends cuasdac_leg9
+
+* Driver between the references, n-well on Vref+
+* Per unit: pfet 4 x 14 um (about 4 % of Ru at tt, 6.5 % at ss_cold with |Vgs| = 1.2 V),
+* nfet 2 x 6 um (about 2 % of Ru). Widths scale with the tap weight through m.
+.subckt cuasdac_driver g drv rp rn sub units=1
+xmp drv g rp rp sky130_fd_pr__pfet_01v8 w=14 l=0.15 m={4*units} ad=4.06 as=4.06 pd=28.58 ps=28.58
+xmn drv g rn sub sky130_fd_pr__nfet_01v8 w=6 l=0.15 m={2*units} ad=1.74 as=1.74 pd=12.58 ps=12.58
+.ends cuasdac_driver
+
+* Trim bit: tap 5 data when the code bit is 1, its complement when 0
+.subckt cuasdac_trim_bit code same other drv rp rn vdd vss
+* select inverters, minimum size, static after calibration
+xmcp codeb code vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmcn codeb code vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* transmission-gate mux on the two gate nodes of tap 5, small to keep their load low
+xmts0 same code sel vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmtp0 same codeb sel vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmts1 other codeb sel vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmtp1 other code sel vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* two buffer stages restore the edge; the bit driver then inverts like the tap drivers
+xmb1p selb sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb1n selb sel vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmb2p gate selb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb2n gate selb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bit driver into a 6.4 kohm leg: pfet about 4 %, nfet about 2 % of the leg
+xmdp drv gate rp rp sky130_fd_pr__pfet_01v8 w=14 l=0.15 m=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xmdn drv gate rn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+.ends cuasdac_trim_bit
+
+* R-2R trim ladder of unit resistors for one output side
+* The ladder sees R = Ru at its output and four more units join it to the output, so
+* 16 kohm in all carries +-0.2 unit (+-2.2 % of h5) at a constant source impedance.
+.subckt cuasdac_trim_side c0 c1 c2 c3 c4 c5 same other out rp rn vdd vss
+xb0 c0 same other d0 rp rn vdd vss cuasdac_trim_bit
+xb1 c1 same other d1 rp rn vdd vss cuasdac_trim_bit
+xb2 c2 same other d2 rp rn vdd vss cuasdac_trim_bit
+xb3 c3 same other d3 rp rn vdd vss cuasdac_trim_bit
+xb4 c4 same other d4 rp rn vdd vss cuasdac_trim_bit
+xb5 c5 same other d5 rp rn vdd vss cuasdac_trim_bit
+
+* termination and legs of 2 Ru
+xt0 rn t0 vss cuasdac_unit
+xt1 t0 n0 vss cuasdac_unit
+xl0a d0 l0 vss cuasdac_unit
+xl0b l0 n0 vss cuasdac_unit
+xl1a d1 l1 vss cuasdac_unit
+xl1b l1 n1 vss cuasdac_unit
+xl2a d2 l2 vss cuasdac_unit
+xl2b l2 n2 vss cuasdac_unit
+xl3a d3 l3 vss cuasdac_unit
+xl3b l3 n3 vss cuasdac_unit
+xl4a d4 l4 vss cuasdac_unit
+xl4b l4 n4 vss cuasdac_unit
+xl5a d5 l5 vss cuasdac_unit
+xl5b l5 n5 vss cuasdac_unit
+
+* series Ru between nodes
+xs0 n0 n1 vss cuasdac_unit
+xs1 n1 n2 vss cuasdac_unit
+xs2 n2 n3 vss cuasdac_unit
+xs3 n3 n4 vss cuasdac_unit
+xs4 n4 n5 vss cuasdac_unit
+
+* four series units to the output
+xo0 n5 o1 vss cuasdac_unit
+xo1 o1 o2 vss cuasdac_unit
+xo2 o2 o3 vss cuasdac_unit
+xo3 o3 out vss cuasdac_unit
+.ends cuasdac_trim_side
+
+* Core: 24 drivers, the unit array and the trim of tap 5
+.subckt cuasdac_core g0a g0b g1a g1b g2a g2b g3a g3b g4a g4b g5a g5b g6a g6b g7a g7b g8a g8b
++ g9a g9b g10a g10b g11a g11b trim0 trim1 trim2 trim3 trim4 trim5 outp outn vrefp vrefn vdd vss
+
+* reference rails, estimated wire resistance of each (kept under 0.03 ohm)
+rrailp vrefp rp 0.02
+rrailn vrefn rn 0.02
+
+* tap drivers; side a drives Vref+ for a one on a positive tap
+xd0a g0a d0a rp rn vss cuasdac_driver units=1
+xd0b g0b d0b rp rn vss cuasdac_driver units=1
+xd1a g1a d1a rp rn vss cuasdac_driver units=2
+xd1b g1b d1b rp rn vss cuasdac_driver units=2
+xd2a g2a d2a rp rn vss cuasdac_driver units=5
+xd2b g2b d2b rp rn vss cuasdac_driver units=5
+xd3a g3a d3a rp rn vss cuasdac_driver units=6
+xd3b g3b d3b rp rn vss cuasdac_driver units=6
+xd4a g4a d4a rp rn vss cuasdac_driver units=9
+xd4b g4b d4b rp rn vss cuasdac_driver units=9
+xd5a g5a d5a rp rn vss cuasdac_driver units=9
+xd5b g5b d5b rp rn vss cuasdac_driver units=9
+xd6a g6a d6a rp rn vss cuasdac_driver units=9
+xd6b g6b d6b rp rn vss cuasdac_driver units=9
+xd7a g7a d7a rp rn vss cuasdac_driver units=9
+xd7b g7b d7b rp rn vss cuasdac_driver units=9
+xd8a g8a d8a rp rn vss cuasdac_driver units=6
+xd8b g8b d8b rp rn vss cuasdac_driver units=6
+xd9a g9a d9a rp rn vss cuasdac_driver units=5
+xd9b g9b d9b rp rn vss cuasdac_driver units=5
+xd10a g10a d10a rp rn vss cuasdac_driver units=2
+xd10b g10b d10b rp rn vss cuasdac_driver units=2
+xd11a g11a d11a rp rn vss cuasdac_driver units=1
+xd11b g11b d11b rp rn vss cuasdac_driver units=1
+
+* unit array; negative taps (0 3 4 7 8 11) swap their sides
+xa0a d0a outn vss cuasdac_leg1
+xa0b d0b outp vss cuasdac_leg1
+xa1a d1a outp vss cuasdac_leg2
+xa1b d1b outn vss cuasdac_leg2
+xa2a d2a outp vss cuasdac_leg5
+xa2b d2b outn vss cuasdac_leg5
+xa3a d3a outn vss cuasdac_leg6
+xa3b d3b outp vss cuasdac_leg6
+xa4a d4a outn vss cuasdac_leg9
+xa4b d4b outp vss cuasdac_leg9
+xa5a d5a outp vss cuasdac_leg9
+xa5b d5b outn vss cuasdac_leg9
+xa6a d6a outp vss cuasdac_leg9
+xa6b d6b outn vss cuasdac_leg9
+xa7a d7a outn vss cuasdac_leg9
+xa7b d7b outp vss cuasdac_leg9
+xa8a d8a outn vss cuasdac_leg6
+xa8b d8b outp vss cuasdac_leg6
+xa9a d9a outp vss cuasdac_leg5
+xa9b d9b outn vss cuasdac_leg5
+xa10a d10a outp vss cuasdac_leg2
+xa10b d10b outn vss cuasdac_leg2
+xa11a d11a outn vss cuasdac_leg1
+xa11b d11b outp vss cuasdac_leg1
+
+* trim ladders beside tap 5, one a side
+xtp trim0 trim1 trim2 trim3 trim4 trim5 g5a g5b outp rp rn vdd vss cuasdac_trim_side
+xtn trim0 trim1 trim2 trim3 trim4 trim5 g5b g5a outn rp rn vdd vss cuasdac_trim_side
+
+* estimated wire loads: output bus across the array, driver nodes
+cwp outp vss 150f
+cwn outn vss 150f
+.ends cuasdac_core
