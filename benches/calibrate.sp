@@ -52,15 +52,16 @@ cdone cal_done 0 5f
 set num_threads=1
 run
 let half = @vvdd[dc] / 2
+let differential = v(outp) - v(outn)
 
 * Average the last nanosecond of each symbol, before the next edge
 * The one enters at symbol 12 and reaches tap k in 34.75 ns + k * 2.5 ns, and again 670 ns later.
-meas tran zero_before avg v(outp,outn) from=33.45n to=34.45n
-meas tran tap5_before avg v(outp,outn) from=48.45n to=49.45n
-meas tran tap6_before avg v(outp,outn) from=50.95n to=51.95n
-meas tran zero_after avg v(outp,outn) from=703.45n to=704.45n
-meas tran tap5_after avg v(outp,outn) from=718.45n to=719.45n
-meas tran tap6_after avg v(outp,outn) from=720.95n to=721.95n
+meas tran zero_before avg differential from=33.45n to=34.45n
+meas tran tap5_before avg differential from=48.45n to=49.45n
+meas tran tap6_before avg differential from=50.95n to=51.95n
+meas tran zero_after avg differential from=703.45n to=704.45n
+meas tran tap5_after avg differential from=718.45n to=719.45n
+meas tran tap6_after avg differential from=720.95n to=721.95n
 let pre_trim_mismatch_pct = 100 * (tap5_before - tap6_before) / (tap5_before - zero_before)
 let signed_mismatch_pct = 100 * (tap5_after - tap6_after) / (tap5_after - zero_after)
 let pair_mismatch_pct = abs(signed_mismatch_pct)

@@ -130,9 +130,11 @@ module cuasdac_cal (
         done_next   = 1'b0;
 
         case (state_next)
+            // Keep the comparator off the outputs until calibration starts
             IDLE: begin
                 sce_next    = 1'b0;
                 sample_next = 1'b0;
+                cmp_en_next = 1'b0;
             end
 
             LOAD: trim_next = TRIM_RESET;
@@ -180,7 +182,7 @@ module cuasdac_cal (
             sce        <= 1'b0;
             pat        <= 1'b1;
             sample     <= 1'b0;
-            cmp_en     <= 1'b1;
+            cmp_en     <= 1'b0;
             cal_done   <= 1'b0;
         end else begin
             state      <= state_next;

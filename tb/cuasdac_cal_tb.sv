@@ -115,7 +115,7 @@ module cuasdac_cal_tb;
     // Check every output against its reset value
     task automatic check_reset_values();
         if ({trim, sce, pat, sample, strobe, cmp_en, cal_done, mix} !==
-            {6'd32, 1'b0, 1'b1, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0})
+            {6'd32, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0})
             fail($sformatf("reset values trim=%0d sce=%b pat=%b sample=%b strobe=%b cmp_en=%b cal_done=%b mix=%b",
                            trim, sce, pat, sample, strobe, cmp_en, cal_done, mix));
     endtask

@@ -118,12 +118,13 @@ repeat 39
     let e_pat = 1
     let e_sample = 0
     let e_strobe = 0
-    let e_cmp_en = 1
+    let e_cmp_en = 0
     let e_cal_done = 0
     let e_mix = 0
     if n ge 3 & n le 30
       let e_sce = 1
       let e_sample = 1
+      let e_cmp_en = 1
     end
     if n ge 5 & n le 16
       let k = floor((n - 5) / 2)
