@@ -221,3 +221,12 @@ def test_spectrum_refuses_a_window_outside_the_record():
     t = np.linspace(0.0, 100e-9, 1001)
     with pytest.raises(measure.MeasureError):
         measure.spectrum(t, np.sin(t), 50e-9, 150e-9, 25e-12)
+
+
+def test_deviation_has_the_sign_of_the_kink():
+    codes = np.arange(11.0)
+    levels = codes.copy()
+    levels[5] += 0.5
+    deviation = measure.deviation_pct(codes, levels)
+    assert np.argmax(deviation) == 5 and deviation[5] > 0
+    assert measure.inl_pct(codes, levels) == pytest.approx(np.max(np.abs(deviation)))

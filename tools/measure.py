@@ -119,8 +119,8 @@ def ratio_db(a, b):
     return 20.0 * math.log10(a / b)
 
 
-def inl_pct(codes, levels):
-    """Largest deviation from the least-squares line over D, in % of |V(K) - V(0)|."""
+def deviation_pct(codes, levels):
+    """Deviation of each level from the least-squares line over D, in % of |V(K) - V(0)|."""
     codes = np.asarray(codes, dtype=float)
     levels = np.asarray(levels, dtype=float)
     if codes.ndim != 1 or codes.shape != levels.shape:
@@ -137,7 +137,12 @@ def inl_pct(codes, levels):
     full_scale = abs(levels[np.argmax(codes)] - levels[np.argmin(codes)])
     if full_scale == 0:
         raise MeasureError("levels span no range")
-    return float(100.0 * np.max(np.abs(deviation)) / full_scale)
+    return 100.0 * deviation / full_scale
+
+
+def inl_pct(codes, levels):
+    """Largest deviation from the least-squares line over D, in % of |V(K) - V(0)|."""
+    return float(np.max(np.abs(deviation_pct(codes, levels))))
 
 
 def _window(t, y, t_start, t_stop):

@@ -1,0 +1,67 @@
+# cuasdac
+
+cuasdac is a transmit DAC macro for SKY130. It takes a one-bit fourth-order bandpass sigma-delta stream at 400 MS/s and drives a differential carrier at 100 MHz (fs/4), or at 300 MHz (3fs/4) in mixing mode, into 100 ohm. The stream passes through a 12-tap semi-digital FIR filter whose taps are voltage-mode cells. Each tap switches a CMOS driver between Vref+ (1.2 V) and Vref- (0 V), and the driver feeds res_high_po units weighted by the tap's coefficient. Negative taps swap their outputs, so each side sees Ru/K = 50 ohm at every code. At start-up a comparator and a small controller trim centre tap 5 against tap 6.
+
+```
+           clk ──► clkbuf ──► clkp/clkn ─────────────┬──────────────┬──────────┐
+                     │                                │              │          │
+                     └► clkdiv (÷8) ──► clk_cal       ▼              ▼          ▼
+ din ──► delay (12 sky130_fd_sc_hd scan flops) ──► tap[0..11] ──► core ──► outp/outn ──► 100 ohm
+            ▲ pattern, hold                      latch, XNOR,     drivers,       │
+            │                                    mode, predriver  Ru array, trim  │
+  rst_n ──► cal (SystemVerilog, clk_cal) ◄── comp ◄──────────────────────────────┘
+            │ trim[5:0], sce, pat, sample, strobe, cmp_en
+            └► cal_done
+```
+
+The filter taps are -1 2 5 -6 -9 9 9 -9 -6 5 2 -1 (K = 64, Ru = 3.2 kohm), a least-squares bandpass design rounded to integer units by `tools/coefficients.py`.
+
+## Results
+
+Every figure below is from the schematic (transistors, no layout yet) unless it says otherwise, and comes from the first full `signoff run signoff/cuasdac.toml` of this design on 2026-12-19. The datasheet (`doc/datasheet.md`) gives every corner.
+
+| Row | Limit | Worst corner | Figure | Status |
+|---|---|---|---|---|
+| `function_tt`: carrier after calibration at tt | ≥ 200 mV | tt | 231.1 mV | met |
+| `function`: carrier after calibration | ≥ 200 mV | ss_hot | 213.9 mV | met |
+| `cal_time`: calibration time | ≤ 1000 ns | ss_cold | 610.7 ns | met |
+| `carrier`: 100 MHz carrier, -4 dBFS stream | ≥ 200 mV, extracted | ss_hot | 214.8 mV | met on the schematic; the extracted core is not drawn yet |
+| `mixing_tone`: 300 MHz tone less 100 MHz tone | ±4 dB, extracted | ss_cold | -2.01 dB | met on the schematic; the extracted core is not drawn yet |
+| `static_levels`: deviation from the best-fit line | ≤ 0.3 %FS | ff_cold | 0.240 %FS | met |
+| `power`: mixing mode at tt | ≤ 45 mW | tt | 26.7 mW | met |
+| `pair_mismatch`: centre pair after calibration, 6 samples | ≤ 0.3 % | RESULT_PAIR_SAMPLE | RESULT_PAIR | RESULT_PAIR_STATUS |
+| `im3`, `agreement`, `sndr`, `stopband` (model) | | | not built | pending |
+| `logic_bench`, `logic_reset`, `flow_*` | | | not built | pending |
+
+The verdict of this landing is SIGNOFF OPEN: everything that is not met or not built yet stands in `signoff/pending`, each with its reason.
+
+## Running it
+
+This project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It judges every row of the specification from the project's own benches. Only a run whose last line reads SIGNOFF PASS is signed off. It also needs ngspice 45 with XSPICE and `d_cosim`, Icarus Verilog 13, the SKY130 PDK under `$PDK_ROOT`, GNU make and Python 3. The Python packages (numpy, pytest, matplotlib) are installed by the make targets.
+
+Run the whole macro at tt (reset, calibration, then a -4 dBFS stream), which prints the calibration time and the carrier and writes `build/whole_spectrum.png`:
+
+```
+make demo
+```
+
+Build everything from source, run the measurement and logic tests, then `signoff run` on every configuration in `signoff/`:
+
+```
+make test
+```
+
+`make test` takes about 90 minutes on 8 cores, most of it in the transistor runs of `whole` and `calibrate`. While you work on one block, run one bench at one corner, for example `signoff sim signoff/cuasdac.toml levels --corner tt`. `make comparator` runs the comparator's own decision, noise and offset decks.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one SPICE subcircuit a block, and the top `cuasdac.spice` |
+| `rtl/`, `tb/` | the calibration controller, its `d_cosim` wrapper and its self-checking testbench |
+| `model/` | the bandpass sigma-delta modulator |
+| `benches/` | the ngspice decks that `signoff` runs, and the comparator decks |
+| `tools/` | coefficient design, stream writer, measurements and plots |
+| `tests/` | tests of the tools and the modulator, the co-simulation port map, and `cases/` with the committed streams |
+| `signoff/` | the configuration, the copy of the locked limits and `pending` |
+| `doc/` | datasheet, design review table, design notes and plots |
