@@ -1,6 +1,8 @@
 * cuasdac transmit
 * A -4 dBFS stream at 100 MHz through the datapath: 16 flush and 128 symbols in normal
 * mode, then 128 symbols in mixing mode, trim at its reset code 32.
+* The carrier and mixing rows ask for the extracted core. Once the core is drawn, this deck
+* must include the core netlist extracted in the same run and fail when that file is missing.
 
 .param vdd=1.8 vrefp=1.2 vrefn=0
 .include ../cells/cuasdac.spice

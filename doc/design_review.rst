@@ -26,7 +26,7 @@ The plan was reviewed before design by reviewers who had only the specification,
      - high
      - A trim ladder joined to tap 5's driver node moves the weight by only ±0.1 %, so the search runs to a rail.
      - The ladder joins ``outp`` and ``outn`` through series units, 16 kohm in all, beside tap 5's own units.
-     - ``trim`` bench at every corner: patterns A and B at codes 0, 31, 32 and 63, printing the step a code and the span in % of h5.
+     - ``trim`` bench, run with ``signoff sim`` at every corner: patterns A and B at codes 0, 31, 32 and 63, printing the step a code and the span in % of h5 (datasheet). ``signoff run`` skips it, because no locked row reads it.
    * - DR4
      - medium
      - The reference drop through 1 ohm follows the whole filter sum and gives -64 to -69 dBc of IM3, which other odd-order terms add to.

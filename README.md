@@ -18,7 +18,7 @@ The filter taps are -1 2 5 -6 -9 9 9 -9 -6 5 2 -1 (K = 64, Ru = 3.2 kohm), a lea
 
 ## Results
 
-Every figure below is from the schematic (transistors, no layout yet) unless it says otherwise, and comes from the first full `signoff run signoff/cuasdac.toml` of this design on 2026-12-19. The datasheet (`doc/datasheet.md`) gives every corner.
+Every figure below is from the schematic (transistors, no layout yet) and comes from the full `signoff run signoff/cuasdac.toml` that `.ci/run` made on a fresh clone of this design on 2026-12-19. The datasheet (`doc/datasheet.md`) gives every corner.
 
 | Row | Limit | Worst corner | Figure | Status |
 |---|---|---|---|---|
@@ -29,7 +29,7 @@ Every figure below is from the schematic (transistors, no layout yet) unless it 
 | `mixing_tone`: 300 MHz tone less 100 MHz tone | ±4 dB, extracted | ss_cold | -2.01 dB | met on the schematic; the extracted core is not drawn yet |
 | `static_levels`: deviation from the best-fit line | ≤ 0.3 %FS | ff_cold | 0.240 %FS | met |
 | `power`: mixing mode at tt | ≤ 45 mW | tt | 26.7 mW | met |
-| `pair_mismatch`: centre pair after calibration, 6 samples | ≤ 0.3 % | RESULT_PAIR_SAMPLE | RESULT_PAIR | RESULT_PAIR_STATUS |
+| `pair_mismatch`: centre pair after calibration, 6 samples | ≤ 0.3 % | sample 3 | 0.047 % | met |
 | `im3`, `agreement`, `sndr`, `stopband` (model) | | | not built | pending |
 | `logic_bench`, `logic_reset`, `flow_*` | | | not built | pending |
 
@@ -51,7 +51,7 @@ Build everything from source, run the measurement and logic tests, then `signoff
 make test
 ```
 
-`make test` takes about 90 minutes on 8 cores, most of it in the transistor runs of `whole` and `calibrate`. While you work on one block, run one bench at one corner, for example `signoff sim signoff/cuasdac.toml levels --corner tt`. `make comparator` runs the comparator's own decision, noise and offset decks.
+`make test` took 87 minutes on 8 cores, most of it in the transistor runs of `whole` and `calibrate`. While you work on one block, run one bench at one corner, for example `signoff sim signoff/cuasdac.toml levels --corner tt`. `make comparator` runs the comparator's own decision, noise and offset decks.
 
 ## Layout of the project
 

@@ -2,7 +2,7 @@
 
 cuasdac converts a one-bit bandpass sigma-delta stream at 400 MS/s into a differential carrier at 100 MHz, or at 300 MHz in mixing mode, into a 100 ohm load. A 12-tap semi-digital FIR filter is built from voltage-mode tap cells. Each tap retimes its bit, optionally mixes it with the clock, and switches a CMOS driver between Vref+ and Vref-. The driver feeds |h| res_high_po units of 3.2 kohm to `outp` or `outn`, and negative taps swap the two sides. Each output therefore sees 64 units in parallel (50 ohm) at every code. After reset the macro measures the weight of tap 5 against tap 6 with its own comparator and sets a 6-bit trim on tap 5.
 
-Unless a figure says otherwise, it is from the schematic (transistors with junction areas and estimated wire loads, no layout) in the first full `signoff run signoff/cuasdac.toml` of this design, on 2026-12-19 (called run 1 below). The core is not drawn yet, so no figure here is from an extracted layout, and nothing here is from the model, which is not written yet.
+Unless a figure says otherwise, it is from the schematic (transistors with junction areas and estimated wire loads, no layout) in the full `signoff run signoff/cuasdac.toml` that `.ci/run` made on a fresh clone of this design on 2026-12-19 (run 2). An earlier full run of the same circuits (run 1, stopped after 64 minutes) gave the same figures wherever both ran. The core is not drawn yet, so no figure here is from an extracted layout, and nothing here is from the model, which is not written yet.
 
 ## Pins
 
@@ -38,11 +38,62 @@ The trim is an R-2R ladder of unit resistors on each side. It joins the output t
 
 ## Performance
 
-FIGURES_TABLE
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| 100 MHz carrier, `transmit.carrier_mv` | ≥ 200 mV (extracted) | 232.5 mV | 221.3 mV | 214.8 mV | 252.6 mV |
+| mixing tone less carrier, `transmit.mixing_delta_db` | ±4 dB (extracted) | -1.95 dB | -2.01 dB | -1.98 dB | -1.93 dB |
+| power in mixing mode, `transmit.power_mw` | ≤ 45 mW at tt | 26.7 mW | 22.1 mW | 22.8 mW | 31.4 mW |
+| of which from vdd, `transmit.power_vdd_mw` | | 11.9 mW | 9.1 mW | 9.8 mW | 14.3 mW |
+| of which from Vref+, `transmit.power_vrefp_mw` | | 14.8 mW | 13.1 mW | 13.0 mW | 17.1 mW |
+| static level deviation, `levels.inl_pct` | ≤ 0.3 %FS | 0.183 %FS | 0.155 %FS | 0.144 %FS | 0.240 %FS |
+| carrier after calibration, `whole.carrier_mv` | ≥ 200 mV | 231.1 mV | 220.5 mV | 213.9 mV | 250.8 mV |
+| calibration time, `whole.cal_time_ns` | ≤ 1000 ns | 609.9 ns | 610.7 ns | 610.6 ns | 609.6 ns |
+
+Vref- is 0 V, so it delivers no power (`power_vrefn_mw` is 0). The carrier and the mixing tone are held to their limits on the schematic here. The specification asks for them on the extracted core, which is not drawn yet. The static-level deviation at ff_cold agrees with the network solve of `tools/coefficients.py` (0.254 %FS with 0.03 ohm rails and ideal switches), and its shape is the cubic of the reference drop through the two 1 ohm feeds.
+
+The centre-pair mismatch after calibration, in the six fixed-seed mismatch samples at tt (`calibrate`):
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|
+| before trim (code 32) | -0.026 % | 0.180 % | -0.076 % | 0.175 % | -0.062 % | 0.136 % |
+| search codes c1, c2 | 33, 33 | 27, 32 | 34, 33 | 25, 31 | 43, 23 | 29, 32 |
+| after calibration, `pair_mismatch_pct` | 0.033 % | 0.003 % | 0.047 % | 0.001 % | 0.006 % | 0.017 % |
+
+No search ended at code 0 or 63, so the mean cancelled the comparator's offset in every sample (the limit is 0.3 %). The levels are taken from a single one passing through the delay line, with the comparator off the outputs, once in reset and once after `cal_done`.
+
+The `trim` bench holds patterns A and B at codes 0, 31, 32 and 63 (DR3):
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| tap 5 weight (pattern A less pattern C) | 162.8 mV | 154.4 mV | 150.3 mV | 177.0 mV |
+| mean step a code (A - B) | 115.8 µV | 110.7 µV | 106.9 µV | 126.2 µV |
+| step from code 31 to 32 | 50.3 µV | 28.2 µV | 47.4 µV | 48.3 µV |
+| trim span, in % of h5 | ±2.24 % | ±2.26 % | ±2.24 % | ±2.25 % |
+
+The step at the ladder's middle code is about half a mean step, because the pfet and nfet bit drivers differ in resistance. The ladder stays monotonic, and the residue after calibration is within one step.
+
+The clock buffer's skew between the 50 % crossings of clkp and clkn (`clkbuf`, loaded with 200 fF and 170 fF, `signoff sim` at each corner):
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| clkp rising against clkn falling | -2.8 ps | 14.7 ps | -7.1 ps | 3.6 ps |
+| clkp falling against clkn rising | -4.1 ps | -18.0 ps | -2.3 ps | -6.3 ps |
+| delay from clk to clkp | 252 ps | 358 ps | 339 ps | 189 ps |
+
+The falling-edge skew at ss_cold misses its 15 ps target (`doc/notes/clock-buffer-skew.md`).
 
 ### Simulation cost
 
-CPU_TABLE
+The ngspice runs use one thread each. The wall times of run 1, with eight runs sharing eight cores, stand in for CPU time (DR1). Run 1 was stopped before `whole` finished at ff_cold, so that figure is from run 2.
+
+| Bench | Length | ss_cold | tt | ff_cold |
+|---|---|---|---|---|
+| `levels` | 65 operating points | 1 min 49 s | 1 min 53 s | 11 min 5 s |
+| `transmit` | 16 + 128 + 128 symbols | 20 min 27 s | 21 min 57 s | 36 min 19 s |
+| `whole` | reset, calibration, 16 + 64 symbols | 49 min 33 s | 50 min 8 s | 54 min 22 s (run 2) |
+| `calibrate` | reset, calibration, 24 symbols, per sample | not run at this corner | 38 min 52 s and 40 min 4 s | not run at this corner |
+
+`whole` and `calibrate` take twice the time of the datapath alone for their length, because ngspice 45 halves its time step whenever an event-driven XSPICE instance is in the circuit (`doc/notes/xspice-time-steps.md`). The full CI run (run 2) took 87 minutes on eight cores, within the 120 minute limit but above the 30 minute aim.
 
 ## Comparator
 
@@ -58,7 +109,11 @@ The input-referred offset over 30 mismatch seeds at tt is -0.12 mV mean and 0.37
 
 ## Plots
 
+The spectrum is of `outp - outn` over the 64 symbols after calibration in the `whole` run at tt of run 2, drawn by `tools/plot_spectrum.py`. The 100 MHz carrier is 231 mV peak, and the shaped noise rises on either side of the filter's passband.
+
 ![Spectrum of the whole macro after calibration at tt](whole_spectrum.png)
+
+The static-level deviations are those of the `levels` runs of run 1 at the four corners, drawn by `tools/plot_levels.py`.
 
 ![Static level deviation](levels.png)
 
