@@ -31,7 +31,8 @@ Every figure below is from the schematic (transistors, no layout yet) and comes 
 | `power`: mixing mode at tt | ≤ 45 mW | tt | 26.7 mW | met |
 | `pair_mismatch`: centre pair after calibration, 6 samples | ≤ 0.3 % | sample 3 | 0.047 % | met |
 | `im3`, `agreement`, `sndr`, `stopband` (model) | | | not built | pending |
-| `logic_bench`, `logic_reset`, `flow_*` | | | not built | pending |
+| `logic_bench`, `logic_reset`: controller testbench in Icarus | 0 failures, 0 unknown outputs | | 0 and 0 | met |
+| `flow_routing`, `flow_setup`, `flow_hold` | | | not built | pending |
 
 The verdict of this landing is SIGNOFF OPEN: everything that is not met or not built yet stands in `signoff/pending`, each with its reason.
 
