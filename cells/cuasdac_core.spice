@@ -3,7 +3,7 @@
 * One res_high_po unit: w = 2.85 um keeps the centre-pair mismatch under 0.5 % (3 sigma),
 * l = 26.85 um gives Ru = 3.2 kohm at tt, so K = 64 units make 50 ohm a side.
 .subckt cuasdac_unit a b sub
-xr a b sub sky130_fd_pr__res_high_po w=2.85 l=26.85
+xr a b sub sky130_fd_pr__res_high_po w=2.85 l=26.85 ; 2.85 um wide for matching, 26.85 um long for 3.2 kohm
 .ends cuasdac_unit
 
 * Tap legs of 1 to 9 units, every unit its own instance
@@ -49,28 +49,28 @@ xu8 drv out sub cuasdac_unit
 * Per unit: pfet 4 x 14 um (about 4 % of Ru at tt, 6.5 % at ss_cold with |Vgs| = 1.2 V),
 * nfet 2 x 6 um (about 2 % of Ru). Widths scale with the tap weight through m.
 .subckt cuasdac_driver g drv rp rn sub units=1
-xmp drv g rp rp sky130_fd_pr__pfet_01v8 w=14 l=0.15 m={4*units} ad=4.06 as=4.06 pd=28.58 ps=28.58
-xmn drv g rn sub sky130_fd_pr__nfet_01v8 w=6 l=0.15 m={2*units} ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmp drv g rp rp sky130_fd_pr__pfet_01v8 w=14 l=0.15 m={4*units} ad=4.06 as=4.06 pd=28.58 ps=28.58 ; 4 x 14 um a unit, about 4 % of Ru at tt
+xmn drv g rn sub sky130_fd_pr__nfet_01v8 w=6 l=0.15 m={2*units} ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 2 x 6 um a unit, about 2 % of Ru
 .ends cuasdac_driver
 
 * Trim bit: tap 5 data when the code bit is 1, its complement when 0
 .subckt cuasdac_trim_bit code same other drv rp rn vdd vss
 * select inverters, minimum size, static after calibration
-xmcp codeb code vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmcn codeb code vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmcp codeb code vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; minimum, static after calibration
+xmcn codeb code vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, static after calibration
 * transmission-gate mux on the two gate nodes of tap 5, small to keep their load low
-xmts0 same code sel vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmtp0 same codeb sel vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmts1 other codeb sel vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmtp1 other code sel vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmts0 same code sel vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, light load on the tap 5 gate
+xmtp0 same codeb sel vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice the nfet
+xmts1 other codeb sel vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+xmtp1 other code sel vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice the nfet
 * two buffer stages restore the edge; the bit driver then inverts like the tap drivers
-xmb1p selb sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmb1n selb sel vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmb2p gate selb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmb2n gate selb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb1p selb sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; restores the edge after the mux
+xmb1n selb sel vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; half the pfet
+xmb2p gate selb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives the bit driver gate
+xmb2n gate selb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half the pfet
 * bit driver into a 6.4 kohm leg: pfet about 4 %, nfet about 2 % of the leg
-xmdp drv gate rp rp sky130_fd_pr__pfet_01v8 w=14 l=0.15 m=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xmdn drv gate rn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmdp drv gate rp rp sky130_fd_pr__pfet_01v8 w=14 l=0.15 m=2 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; 28 um, about 4 % of the 6.4 kohm leg
+xmdn drv gate rn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 6 um, about 2 % of the leg
 .ends cuasdac_trim_bit
 
 * R-2R trim ladder of unit resistors for one output side
