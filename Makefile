@@ -6,7 +6,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 WHOLE_RUN := build/signoff/cuasdac.sim.whole/spec/whole/tt
 
-.PHONY: all setup rtl streams coefficients demo test pytest logic cosim signoff comparator clean
+.PHONY: all setup rtl streams coefficients demo test pytest logic cosim signoff clean \
+	comparator trim-sweep mismatch crossed
 
 all: rtl streams coefficients
 
@@ -54,21 +55,24 @@ signoff: rtl
 clean:
 	rm -rf build
 
-# Comparator decision, noise and offset, plain ngspice runs recorded in the datasheet
-COMPARATOR_CORNERS := tt:27:1.8 ss:-40:1.62 ss:85:1.62 ff:-40:1.98
+# Runs outside CI, each recorded in the datasheet
+CORNERS := tt,ss_cold,ss_hot,ff_cold
 
+# Comparator decision, noise, step response and offset
 comparator:
-	mkdir -p build/comparator
-	for corner in $(COMPARATOR_CORNERS); do \
-	    set -- $$(echo $$corner | tr ':' ' '); \
-	    for deck in comp_decide comp_noise; do \
-	        sed -e "s|combined/sky130.lib.spice tt$$|combined/sky130.lib.spice $$1|" \
-	            -e "s|^\.temp .*|.temp $$2|" -e "s|^\.param vdd=.*|.param vdd=$$3|" \
-	            -e "s|\.\./cells/|$(CURDIR)/cells/|" benches/$$deck.sp > build/comparator/$${deck}_$$1_$$2.sp; \
-	        echo "running $$deck at $$1 $$2 C $$3 V"; \
-	        (cd build/comparator && printf 'set num_threads=1\nset ngbehavior=hsa\n' > .spiceinit && \
-	         ngspice -b $${deck}_$$1_$$2.sp > $${deck}_$$1_$$2.log 2>&1) || exit 1; \
-	        grep -E '^[a-z_0-9]+ = ' build/comparator/$${deck}_$$1_$$2.log; \
-	    done; \
-	done
-	bash benches/comp_offset_sweep.sh $(CURDIR)/build/comparator/offset 1 30
+	$(SIGNOFF) sim signoff/cuasdac.toml comp_decide comp_noise comp_settle --corner $(CORNERS) \
+	    --out build/signoff/comparator
+	$(SIGNOFF) sim signoff/cuasdac.toml comp_offset --corner tt,ss_cold,ff_cold --samples 30 \
+	    --out build/signoff/comp_offset
+
+# Trim ladder over all 64 codes
+trim-sweep:
+	$(SIGNOFF) sim signoff/cuasdac.toml trim_sweep --corner $(CORNERS) --out build/signoff/trim_sweep
+
+# Centre pair before trim over 200 mismatch samples
+mismatch:
+	$(SIGNOFF) sim signoff/cuasdac.toml pair_draw --corner tt --samples 200 --out build/signoff/pair_draw
+
+# Each block's shortest bench at the crossed corners
+crossed: rtl
+	$(SIGNOFF) sim corners/crossed.toml clkbuf trim levels comp_decide core whole --out build/signoff/crossed

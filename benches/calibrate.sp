@@ -29,8 +29,8 @@ rrst rst_src rst_n 1
 vmode mode_src 0 0
 rmode mode_src mode 1
 
-xdut clk din mode rst_n cal_done trim0 trim1 trim2 trim3 trim4 trim5 outp outn vrefp vrefn vdd 0
-+ cuasdac
+xdut clk din mode rst_n cal_done cal_fail trim0 trim1 trim2 trim3 trim4 trim5 outp outn vrefp vrefn
++ vdd 0 cuasdac
 
 * load: 100 ohm differential, 300 fF a side, and the trim and done pins
 rload outp outn 100
@@ -43,8 +43,9 @@ ctrim3 trim3 0 5f
 ctrim4 trim4 0 5f
 ctrim5 trim5 0 5f
 cdone cal_done 0 5f
+cfail cal_fail 0 5f
 
-.save v(outp) v(outn) v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+.save v(outp) v(outn) v(cal_done) v(cal_fail) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 .tran 50p 725n
 .options klu
 
@@ -69,7 +70,7 @@ print pre_trim_mismatch_pct signed_mismatch_pct pair_mismatch_pct
 
 * Read both search codes from their report cycles, and the final code
 meas tran done when v(cal_done)=$&half rise=1
-let first_at = done - 270e-9
+let first_at = done - 30e-9
 let second_at = done - 10e-9
 let final_at = done + 20e-9
 let search1_code = 0
@@ -86,9 +87,13 @@ while bit < 6
   let bit = bit + 1
 end
 let search_at_limit = (search1_code eq 0) + (search1_code eq 63) + (search2_code eq 0) + (search2_code eq 63)
-print search1_code search2_code final_code search_at_limit
+meas tran fail_level find v(cal_fail) at=$&final_at
+let cal_fail = fail_level gt half
+print search1_code search2_code final_code search_at_limit cal_fail
 if search_at_limit > 0
   echo warning: a search ended at code 0 or 63, so the mean no longer cancels the comparator offset
 end
+rusage time
+rusage tranpoints
 .endc
 .end

@@ -9,9 +9,9 @@ vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p 1.15n 2.5n)
 rclk clk_src clk 1
 xclk clk clkp clkn vdd 0 cuasdac_clkbuf
 
-* gate load of 12 taps and 13 flops on each phase
+* gate loads: clkp drives 12 taps, 14 flops and the divider, clkn only the 12 taps
 cloadp clkp 0 200f
-cloadn clkn 0 170f
+cloadn clkn 0 120f
 
 .save v(clk) v(clkp) v(clkn)
 .tran 5p 12n
@@ -30,5 +30,7 @@ let skew_fall_ps = (fall_p - rise_n) * 1e12
 let skew_ps = max(abs(skew_rise_ps), abs(skew_fall_ps))
 let delay_ps = (rise_p - input_rise) * 1e12
 print skew_rise_ps skew_fall_ps skew_ps delay_ps
+rusage time
+rusage tranpoints
 .endc
 .end

@@ -1,10 +1,7 @@
 comparator decision and delay
 .param vdd=1.8
 .csparam vdd={vdd}
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/cuasdac_comp.spice
-.temp 27
 
 * feed the supply
 vdd vdd 0 {vdd}
@@ -81,7 +78,9 @@ if delay_neg_ns gt delay_pos_ns
   let delay_ns = delay_neg_ns
 end
 let supply_ua = -supply * 1e6
+let wrong_decisions = decision_large_neg + (1 - decision_pos) + (1 - decision_large_pos) + decision_neg
 echo "measures_failed = $&failed"
+echo "wrong_decisions = $&wrong_decisions"
 echo "decision_large_neg = $&decision_large_neg"
 echo "decision_pos = $&decision_pos"
 echo "decision_large_pos = $&decision_large_pos"
@@ -90,5 +89,6 @@ echo "delay_pos_ns = $&delay_pos_ns"
 echo "delay_neg_ns = $&delay_neg_ns"
 echo "delay_ns = $&delay_ns"
 echo "supply_ua = $&supply_ua"
+rusage time
 .endc
 .end

@@ -1,9 +1,7 @@
 comparator noise estimate
 .param vdd=1.8
 .csparam vdd={vdd}
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/cuasdac_comp.spice
-.temp 27
 
 * KLU gives wrong .noise results
 .option sparse
@@ -82,5 +80,6 @@ echo "preamp_gain = $gain_text"
 echo "preamp_noise_uv = $&preamp_noise_uv"
 echo "ktc_noise_uv = $&ktc_noise_uv"
 echo "total_noise_uv = $&total_noise_uv"
+rusage time
 .endc
 .end

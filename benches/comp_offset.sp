@@ -1,10 +1,7 @@
 comparator input offset with mismatch
 .param vdd=1.8
 .csparam vdd={vdd}
-.option seed=1
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .include ../cells/cuasdac_comp.spice
-.temp 27
 
 * feed the supply
 vdd vdd 0 {vdd}
@@ -79,5 +76,6 @@ end
 let offset_mv = (low + high) / 2 * 1e3
 echo "range_failed = $&failed"
 echo "offset_mv = $&offset_mv"
+rusage time
 .endc
 .end

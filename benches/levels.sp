@@ -63,13 +63,19 @@ xt11 d11 clkp clkn mix g11a g11b vdd 0 cuasdac_tap
 * trim held at code 32
 vtrim0 trim0 0 0
 vtrim5 trim5 0 {vdd}
+* core rails, as estimated in the datapath
+rrailp vrefp rp 0.02
+rrailn vrefn rn 0.02
 xcore g0a g0b g1a g1b g2a g2b g3a g3b g4a g4b g5a g5b g6a g6b g7a g7b g8a g8b g9a g9b g10a g10b
-+ g11a g11b trim0 trim0 trim0 trim0 trim0 trim5 outp outn vrefp vrefn vdd 0 cuasdac_core
++ g11a g11b trim0 trim0 trim0 trim0 trim0 trim5 outp outn rp rn vdd 0 cuasdac_core
 
 * load: 100 ohm differential, 300 fF a side
 rload outp outn 100
 cloadp outp 0 300f
 cloadn outn 0 300f
+
+* Source stepping only: gmin stepping takes about 970 iterations an operating point at ff_cold.
+.options gminsteps=0
 
 .control
 set num_threads=1
@@ -102,5 +108,6 @@ while index < 65
   let index = index + 1
 end
 wrdata levels.dat level
+rusage time
 .endc
 .end

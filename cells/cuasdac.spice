@@ -22,11 +22,16 @@ xtap11 q11 clkp clkn mix g11a g11b vdd vss cuasdac_tap
 
 * core
 xcore g0a g0b g1a g1b g2a g2b g3a g3b g4a g4b g5a g5b g6a g6b g7a g7b g8a g8b g9a g9b g10a g10b
-+ g11a g11b trim0 trim1 trim2 trim3 trim4 trim5 outp outn vrefp vrefn vdd vss cuasdac_core
++ g11a g11b trim0 trim1 trim2 trim3 trim4 trim5 outp outn rp rn vdd vss cuasdac_core
+
+* reference rails inside the core, estimated from the drawn metal
+* The extraction keeps capacitance only, so the rails' resistance is put back here.
+rrailp vrefp rp 0.02
+rrailn vrefn rn 0.02
 .ends cuasdac_datapath
 
 * Whole macro: datapath, calibration clock, comparator and controller
-.subckt cuasdac clk din mode rst_n cal_done trim0 trim1 trim2 trim3 trim4 trim5 outp outn
+.subckt cuasdac clk din mode rst_n cal_done cal_fail trim0 trim1 trim2 trim3 trim4 trim5 outp outn
 + vrefp vrefn vdd vss
 xdatapath clk din mix sce pat trim0 trim1 trim2 trim3 trim4 trim5 outp outn vrefp vrefn clkp
 + vdd vss cuasdac_datapath
@@ -45,12 +50,12 @@ abridge_in [mode_a decision_a reset_n clk_cal] [mode_d cmp_d reset_d clk_d] brid
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 acontroller [mode_d cmp_d reset_d clk_d]
 + [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d sce_d pat_d sample_d strobe_d cmp_en_d
-+ cal_done_d mix_d] controller
++ cal_done_d mix_d cal_fail_d] controller
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal/cuasdac_cal_cosim"]
 + delay=100p
 abridge_out [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d sce_d pat_d sample_d strobe_d
-+ cmp_en_d cal_done_d mix_d] [trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b sce_b pat_b
-+ sample_b strobe_b cmp_en_b cal_done_b mix_b] bridge_out
++ cmp_en_d cal_done_d mix_d cal_fail_d] [trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b sce_b
++ pat_b sample_b strobe_b cmp_en_b cal_done_b mix_b cal_fail_b] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
 + t_rise=100p t_fall=100p
 
@@ -67,6 +72,7 @@ xbsample sample_b vss vss vdd vdd sample sky130_fd_sc_hd__buf_2
 xbstrobe strobe_b vss vss vdd vdd strobe sky130_fd_sc_hd__buf_2
 xbcmp_en cmp_en_b vss vss vdd vdd cmp_en sky130_fd_sc_hd__buf_2
 xbcal_done cal_done_b vss vss vdd vdd cal_done sky130_fd_sc_hd__buf_2
+xbcal_fail cal_fail_b vss vss vdd vdd cal_fail sky130_fd_sc_hd__buf_2
 * mode reaches all twelve taps, so it gets a stronger buffer
 xbmix mix_b vss vss vdd vdd mix sky130_fd_sc_hd__buf_4
 

@@ -27,13 +27,19 @@ xreset_p top_p sample_n common vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as
 xreset_n top_n sample_n common vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as the p side
 xequal top_p sample_n top_n vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 400 ohm at ss_cold clears the last step and the precharge kick before sample falls
 
+* switch the bias off with en
+* The bias draws about 70 uA from vdd, so it is cut once calibration is done and the mirror
+* gate is pulled low to hold both tails off.
+xbias_on bias_supply en_n vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 200 ohm, 15 mV drop at 70 uA
+xbias_off mirror en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, only discharges the mirror gate
+
 * bias the top plates
-xbias_top vdd common vss sky130_fd_pr__res_high_po w=0.69 l=30 ; divider at 0.75 vdd, where the pfet switches conduct at ss_cold
+xbias_top bias_supply common vss sky130_fd_pr__res_high_po w=0.69 l=30 ; divider at 0.75 vdd, where the pfet switches conduct at ss_cold
 xbias_bottom common vss vss sky130_fd_pr__res_high_po w=0.69 l=90 ; three times the top
 xbias_cap common vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 0.8 pF holds the bias while the top plates reset
 
 * mirror the tail currents
-xref_res vdd mirror vss sky130_fd_pr__res_high_po w=0.69 l=60 ; about 40 uA at tt
+xref_res bias_supply mirror vss sky130_fd_pr__res_high_po w=0.69 l=60 ; about 40 uA at tt
 xref mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; long for mirror accuracy
 xtail1 tail1 mirror vss vss sky130_fd_pr__nfet_01v8 w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58 ; 7.5 times the reference
 xtail2 tail2 mirror vss vss sky130_fd_pr__nfet_01v8 w=25 l=2 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; two and a half times the reference

@@ -118,35 +118,31 @@ xo3 o3 out vss cuasdac_unit
 .subckt cuasdac_core g0a g0b g1a g1b g2a g2b g3a g3b g4a g4b g5a g5b g6a g6b g7a g7b g8a g8b
 + g9a g9b g10a g10b g11a g11b trim0 trim1 trim2 trim3 trim4 trim5 outp outn vrefp vrefn vdd vss
 
-* reference rails, estimated wire resistance of each (kept under 0.03 ohm)
-rrailp vrefp rp 0.02
-rrailn vrefn rn 0.02
-
 * tap drivers; side a drives Vref+ for a one on a positive tap
-xd0a g0a d0a rp rn vss cuasdac_driver units=1
-xd0b g0b d0b rp rn vss cuasdac_driver units=1
-xd1a g1a d1a rp rn vss cuasdac_driver units=2
-xd1b g1b d1b rp rn vss cuasdac_driver units=2
-xd2a g2a d2a rp rn vss cuasdac_driver units=5
-xd2b g2b d2b rp rn vss cuasdac_driver units=5
-xd3a g3a d3a rp rn vss cuasdac_driver units=6
-xd3b g3b d3b rp rn vss cuasdac_driver units=6
-xd4a g4a d4a rp rn vss cuasdac_driver units=9
-xd4b g4b d4b rp rn vss cuasdac_driver units=9
-xd5a g5a d5a rp rn vss cuasdac_driver units=9
-xd5b g5b d5b rp rn vss cuasdac_driver units=9
-xd6a g6a d6a rp rn vss cuasdac_driver units=9
-xd6b g6b d6b rp rn vss cuasdac_driver units=9
-xd7a g7a d7a rp rn vss cuasdac_driver units=9
-xd7b g7b d7b rp rn vss cuasdac_driver units=9
-xd8a g8a d8a rp rn vss cuasdac_driver units=6
-xd8b g8b d8b rp rn vss cuasdac_driver units=6
-xd9a g9a d9a rp rn vss cuasdac_driver units=5
-xd9b g9b d9b rp rn vss cuasdac_driver units=5
-xd10a g10a d10a rp rn vss cuasdac_driver units=2
-xd10b g10b d10b rp rn vss cuasdac_driver units=2
-xd11a g11a d11a rp rn vss cuasdac_driver units=1
-xd11b g11b d11b rp rn vss cuasdac_driver units=1
+xd0a g0a d0a vrefp vrefn vss cuasdac_driver units=1
+xd0b g0b d0b vrefp vrefn vss cuasdac_driver units=1
+xd1a g1a d1a vrefp vrefn vss cuasdac_driver units=2
+xd1b g1b d1b vrefp vrefn vss cuasdac_driver units=2
+xd2a g2a d2a vrefp vrefn vss cuasdac_driver units=5
+xd2b g2b d2b vrefp vrefn vss cuasdac_driver units=5
+xd3a g3a d3a vrefp vrefn vss cuasdac_driver units=6
+xd3b g3b d3b vrefp vrefn vss cuasdac_driver units=6
+xd4a g4a d4a vrefp vrefn vss cuasdac_driver units=9
+xd4b g4b d4b vrefp vrefn vss cuasdac_driver units=9
+xd5a g5a d5a vrefp vrefn vss cuasdac_driver units=9
+xd5b g5b d5b vrefp vrefn vss cuasdac_driver units=9
+xd6a g6a d6a vrefp vrefn vss cuasdac_driver units=9
+xd6b g6b d6b vrefp vrefn vss cuasdac_driver units=9
+xd7a g7a d7a vrefp vrefn vss cuasdac_driver units=9
+xd7b g7b d7b vrefp vrefn vss cuasdac_driver units=9
+xd8a g8a d8a vrefp vrefn vss cuasdac_driver units=6
+xd8b g8b d8b vrefp vrefn vss cuasdac_driver units=6
+xd9a g9a d9a vrefp vrefn vss cuasdac_driver units=5
+xd9b g9b d9b vrefp vrefn vss cuasdac_driver units=5
+xd10a g10a d10a vrefp vrefn vss cuasdac_driver units=2
+xd10b g10b d10b vrefp vrefn vss cuasdac_driver units=2
+xd11a g11a d11a vrefp vrefn vss cuasdac_driver units=1
+xd11b g11b d11b vrefp vrefn vss cuasdac_driver units=1
 
 * unit array; negative taps (0 3 4 7 8 11) swap their sides
 xa0a d0a outn vss cuasdac_leg1
@@ -175,10 +171,12 @@ xa11a d11a outn vss cuasdac_leg1
 xa11b d11b outp vss cuasdac_leg1
 
 * trim ladders beside tap 5, one a side
-xtp trim0 trim1 trim2 trim3 trim4 trim5 g5a g5b outp rp rn vdd vss cuasdac_trim_side
-xtn trim0 trim1 trim2 trim3 trim4 trim5 g5b g5a outn rp rn vdd vss cuasdac_trim_side
+xtp trim0 trim1 trim2 trim3 trim4 trim5 g5a g5b outp vrefp vrefn vdd vss cuasdac_trim_side
+xtn trim0 trim1 trim2 trim3 trim4 trim5 g5b g5a outn vrefp vrefn vdd vss cuasdac_trim_side
 
-* estimated wire loads: output bus across the array, driver nodes
-cwp outp vss 150f
-cwn outn vss 150f
+* reference decoupling, stacked MIM above the array and drivers
+* About 0.4 nF holds the core's Vref+ within a few mV when all 64 units of a side switch at
+* once in mixing mode. The rails' own resistance is estimated at the level above.
+xcdec1 vrefp vrefn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56 ; 56 x 1.8 pF on metal 3 and 4
+xcdec2 vrefn vrefp sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=56 ; 56 x 1.8 pF on metal 4 and 5, stacked on the first
 .ends cuasdac_core

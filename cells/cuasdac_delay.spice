@@ -4,7 +4,11 @@
 
 * pattern bits: taps 0 to 4 high, 7 to 11 low, 5 and 6 from pat
 xtie vss vss vdd vdd hi lo sky130_fd_sc_hd__conb_1
-xpinv pat vss vss vdd vdd patb sky130_fd_sc_hd__inv_1
+
+* retime the pattern bit on clk
+* pat comes from the clk_cal domain, up to 1.5 ns after clk. Registered once here, with Q to
+* flop 5 and Q_N to flop 6, taps 5 and 6 always load complementary bits on the same edge.
+xfpat clk pat vss vss vdd vdd pat5 pat6 sky130_fd_sc_hd__dfxbp_1
 
 * scan flops; sce high reloads the pattern every clock
 xf0 clk din hi sce vss vss vdd vdd q0 sky130_fd_sc_hd__sdfxtp_1
@@ -12,8 +16,8 @@ xf1 clk q0 hi sce vss vss vdd vdd q1 sky130_fd_sc_hd__sdfxtp_1
 xf2 clk q1 hi sce vss vss vdd vdd q2 sky130_fd_sc_hd__sdfxtp_1
 xf3 clk q2 hi sce vss vss vdd vdd q3 sky130_fd_sc_hd__sdfxtp_1
 xf4 clk q3 hi sce vss vss vdd vdd q4 sky130_fd_sc_hd__sdfxtp_1
-xf5 clk q4 pat sce vss vss vdd vdd q5 sky130_fd_sc_hd__sdfxtp_1
-xf6 clk q5 patb sce vss vss vdd vdd q6 sky130_fd_sc_hd__sdfxtp_1
+xf5 clk q4 pat5 sce vss vss vdd vdd q5 sky130_fd_sc_hd__sdfxtp_1
+xf6 clk q5 pat6 sce vss vss vdd vdd q6 sky130_fd_sc_hd__sdfxtp_1
 xf7 clk q6 lo sce vss vss vdd vdd q7 sky130_fd_sc_hd__sdfxtp_1
 xf8 clk q7 lo sce vss vss vdd vdd q8 sky130_fd_sc_hd__sdfxtp_1
 xf9 clk q8 lo sce vss vss vdd vdd q9 sky130_fd_sc_hd__sdfxtp_1

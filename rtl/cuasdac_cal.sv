@@ -14,36 +14,46 @@ module cuasdac_cal (
     output logic       strobe,
     output logic       cmp_en,
     output logic       cal_done,
+    output logic       cal_fail,
     output logic       mix
 );
 
     typedef enum logic [2:0] {
         IDLE,
         LOAD,
-        TRIAL,
-        COMPARE,
-        REPORT,
+        SAMPLE,
+        SETTLE,
+        LAST_STROBE,
+        REPORT_A,
+        REPORT_B,
         DONE
     } state_t;
 
     localparam logic [5:0] TRIM_RESET = 6'd32;
+    localparam logic [5:0] FIRST_BIT  = 6'd32;
+    localparam logic       PATTERN_A  = 1'b1;
+    localparam logic       PATTERN_B  = 1'b0;
 
     logic [1:0] sync;
     logic       rst_sync_n;
 
+    // Searches are named by the pattern they sample (search = 0 for A)
     state_t     state, state_next;
     logic       search, search_next;
-    logic [2:0] bit_index, bit_index_next;
-    logic       load_count, load_count_next;
-    logic [5:0] code, code_next;
-    logic [5:0] first, first_next;
+    logic [5:0] code_a, code_a_next;
+    logic [5:0] code_b, code_b_next;
+    logic [5:0] mask_a, mask_a_next;
+    logic [5:0] mask_b, mask_b_next;
+    logic       window, window_next;
+    logic       window_late;
 
-    logic [5:0] trial;
+    logic       result_search;
     logic       keep;
     logic [5:0] mean;
+    logic       railed;
 
     logic [5:0] trim_next;
-    logic       sce_next, pat_next, sample_next, cmp_en_next, done_next;
+    logic       sce_next, pat_next, strobe_next, cmp_en_next, done_next, fail_next;
 
     // Synchronise reset release
     always_ff @(posedge clk_cal or negedge rst_n) begin
@@ -54,118 +64,108 @@ module cuasdac_cal (
     assign rst_sync_n = sync[1];
 
     // Decide the bit under test
-    assign trial = code | (6'd1 << bit_index);
-    assign keep  = search ? ~cmp : cmp;
+    // The result registered on an edge comes from the strobe one cycle
+    // earlier, by when search has moved on to the other search.
+    assign result_search = ~search;
+    assign keep          = result_search ? ~cmp : cmp;
+
+    // Round the mean of both codes half up
+    assign mean = {1'b0, code_a[5:1]} + {1'b0, code_b[5:1]}
+                + {5'd0, code_a[0] | code_b[0]};
+
+    // Flag a search that ended at either end of the range
+    assign railed = (code_a == 6'd0) || (code_a == 6'd63)
+                 || (code_b == 6'd0) || (code_b == 6'd63);
 
     // Advance the sequence
     always_comb begin
         state_next      = state;
         search_next     = search;
-        bit_index_next  = bit_index;
-        load_count_next = load_count;
-        code_next       = code;
-        first_next      = first;
+        code_a_next     = code_a;
+        code_b_next     = code_b;
+        mask_a_next     = mask_a;
+        mask_b_next     = mask_b;
+        window_next     = 1'b0;
+        strobe_next     = 1'b0;
+        trim_next       = trim;
+        sce_next        = sce;
+        pat_next        = pat;
+        cmp_en_next     = cmp_en;
+        done_next       = cal_done;
+        fail_next       = cal_fail;
+
+        // Register the decision strobed on the last edge
+        // cmp is taken straight from the comparator because its latch
+        // resolves within 8 ns of the strobe, 12 ns ahead of this edge.
+        if (strobe) begin
+            if (result_search) begin
+                if (keep) code_b_next = code_b | mask_b;
+                mask_b_next = mask_b >> 1;
+            end else begin
+                if (keep) code_a_next = code_a | mask_a;
+                mask_a_next = mask_a >> 1;
+            end
+        end
 
         case (state)
+            // Load pattern A and connect the comparator
             IDLE: begin
-                state_next      = LOAD;
-                load_count_next = 1'b0;
+                state_next  = LOAD;
+                sce_next    = 1'b1;
+                pat_next    = PATTERN_A;
+                cmp_en_next = 1'b1;
             end
 
+            // Launch the first trial of search A on pattern A
             LOAD: begin
-                load_count_next = 1'b1;
-                if (load_count) begin
-                    state_next     = TRIAL;
-                    search_next    = 1'b0;
-                    bit_index_next = 3'd5;
-                    code_next      = 6'd0;
+                state_next  = SAMPLE;
+                search_next = 1'b0;
+                trim_next   = code_a | mask_a;
+                window_next = 1'b1;
+            end
+
+            // Apply the compared pattern 20 ns ahead of the strobe
+            SAMPLE: begin
+                state_next = SETTLE;
+                pat_next   = search ? PATTERN_A : PATTERN_B;
+            end
+
+            // Strobe, and launch the other search's trial unless it is done
+            // The compared pattern just applied is that trial's sampled one.
+            SETTLE: begin
+                strobe_next = 1'b1;
+                search_next = ~search;
+                if ((search ? mask_a : mask_b) != 6'd0) begin
+                    state_next  = SAMPLE;
+                    trim_next   = search ? (code_a | mask_a) : (code_b | mask_b);
+                    window_next = 1'b1;
+                end else begin
+                    state_next = LAST_STROBE;
                 end
             end
 
-            TRIAL: state_next = COMPARE;
-
-            // The comparator output is sampled directly because its latch
-            // resolves within 8 ns of the strobe, 2 ns ahead of this edge.
-            COMPARE: begin
-                if (keep) code_next = trial;
-                if (bit_index == 3'd0) begin
-                    state_next = REPORT;
-                end else begin
-                    state_next     = TRIAL;
-                    bit_index_next = bit_index - 3'd1;
-                end
+            // Show both codes for a cycle each
+            LAST_STROBE: begin
+                state_next = REPORT_A;
+                trim_next  = code_a;
             end
 
-            REPORT: begin
-                if (search) begin
-                    state_next = DONE;
-                end else begin
-                    state_next     = TRIAL;
-                    search_next    = 1'b1;
-                    bit_index_next = 3'd5;
-                    first_next     = code;
-                    code_next      = 6'd0;
-                end
+            REPORT_A: begin
+                state_next = REPORT_B;
+                trim_next  = code_b;
+            end
+
+            // Set the trim and hand over to the datapath
+            REPORT_B: begin
+                state_next  = DONE;
+                trim_next   = mean;
+                sce_next    = 1'b0;
+                cmp_en_next = 1'b0;
+                done_next   = 1'b1;
+                fail_next   = railed;
             end
 
             DONE: state_next = DONE;
-
-            default: state_next = IDLE;
-        endcase
-    end
-
-    // Round the mean of both codes half up
-    assign mean = {1'b0, first_next[5:1]} + {1'b0, code_next[5:1]}
-                + {5'd0, first_next[0] | code_next[0]};
-
-    // Decode the outputs of the next state
-    // Every output except mix comes straight from a flop, so the analog
-    // side never sees a decode glitch on trim, pat or sample.
-    always_comb begin
-        trim_next   = TRIM_RESET;
-        sce_next    = 1'b1;
-        pat_next    = 1'b1;
-        sample_next = 1'b1;
-        cmp_en_next = 1'b1;
-        done_next   = 1'b0;
-
-        case (state_next)
-            // Keep the comparator off the outputs until calibration starts
-            IDLE: begin
-                sce_next    = 1'b0;
-                sample_next = 1'b0;
-                cmp_en_next = 1'b0;
-            end
-
-            LOAD: trim_next = TRIM_RESET;
-
-            TRIAL: begin
-                trim_next = code_next | (6'd1 << bit_index_next);
-                pat_next  = ~search_next;
-            end
-
-            // The delay line reloads its pattern only at the next 400 MHz
-            // edge after pat changes, so sample may fall on the same edge.
-            COMPARE: begin
-                trim_next   = code_next | (6'd1 << bit_index_next);
-                pat_next    = search_next;
-                sample_next = 1'b0;
-            end
-
-            REPORT: trim_next = code_next;
-
-            DONE: begin
-                trim_next   = mean;
-                sce_next    = 1'b0;
-                sample_next = 1'b0;
-                cmp_en_next = 1'b0;
-                done_next   = 1'b1;
-            end
-
-            default: begin
-                sce_next    = 1'b0;
-                sample_next = 1'b0;
-            end
         endcase
     end
 
@@ -174,37 +174,47 @@ module cuasdac_cal (
         if (!rst_sync_n) begin
             state      <= IDLE;
             search     <= 1'b0;
-            bit_index  <= 3'd5;
-            load_count <= 1'b0;
-            code       <= 6'd0;
-            first      <= 6'd0;
+            code_a     <= 6'd0;
+            code_b     <= 6'd0;
+            mask_a     <= FIRST_BIT;
+            mask_b     <= FIRST_BIT;
+            window     <= 1'b0;
             trim       <= TRIM_RESET;
             sce        <= 1'b0;
-            pat        <= 1'b1;
-            sample     <= 1'b0;
+            pat        <= PATTERN_A;
+            strobe     <= 1'b0;
             cmp_en     <= 1'b0;
             cal_done   <= 1'b0;
+            cal_fail   <= 1'b0;
         end else begin
             state      <= state_next;
             search     <= search_next;
-            bit_index  <= bit_index_next;
-            load_count <= load_count_next;
-            code       <= code_next;
-            first      <= first_next;
+            code_a     <= code_a_next;
+            code_b     <= code_b_next;
+            mask_a     <= mask_a_next;
+            mask_b     <= mask_b_next;
+            window     <= window_next;
             trim       <= trim_next;
             sce        <= sce_next;
             pat        <= pat_next;
-            sample     <= sample_next;
+            strobe     <= strobe_next;
             cmp_en     <= cmp_en_next;
             cal_done   <= done_next;
+            cal_fail   <= fail_next;
         end
     end
 
-    // Strobe the comparator mid-way through the compare cycle
+    // Delay the sample window by half a cycle
     always_ff @(negedge clk_cal or negedge rst_sync_n) begin
-        if (!rst_sync_n) strobe <= 1'b0;
-        else             strobe <= (state == COMPARE);
+        if (!rst_sync_n) window_late <= 1'b0;
+        else             window_late <= window;
     end
+
+    // Sample in the second half of the launch cycle
+    // sample rises on a falling edge and falls on a rising edge, which no
+    // single flop can do. Its two flops never change on the same edge, so
+    // the AND cannot glitch.
+    assign sample = window & window_late;
 
     // Obey mode once calibrated
     assign mix = cal_done & mode;

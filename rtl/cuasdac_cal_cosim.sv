@@ -4,10 +4,10 @@
 
 // d_cosim hands each vector over MSB first, so the first node of its input
 // list is digital_in[3] (mode) and the first node of its output list is
-// digital_out[12] (trim[5]).
+// digital_out[13] (trim[5]).
 module cuasdac_cal_cosim (
     input  logic [3:0]  digital_in,
-    output logic [12:0] digital_out
+    output logic [13:0] digital_out
 );
 
     // Split the input vector
@@ -17,9 +17,9 @@ module cuasdac_cal_cosim (
 
     // Gather the output vector
     logic [5:0] trim;
-    logic       sce, pat, sample, strobe, cmp_en, cal_done, mix;
+    logic       sce, pat, sample, strobe, cmp_en, cal_done, mix, cal_fail;
 
-    assign digital_out = {trim, sce, pat, sample, strobe, cmp_en, cal_done, mix};
+    assign digital_out = {trim, sce, pat, sample, strobe, cmp_en, cal_done, mix, cal_fail};
 
     cuasdac_cal controller (
         .clk_cal  (clk_cal),
@@ -33,6 +33,7 @@ module cuasdac_cal_cosim (
         .strobe   (strobe),
         .cmp_en   (cmp_en),
         .cal_done (cal_done),
+        .cal_fail (cal_fail),
         .mix      (mix)
     );
 

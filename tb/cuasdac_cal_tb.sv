@@ -5,14 +5,25 @@
 module cuasdac_cal_tb;
 
     localparam real HALF_PERIOD     = 10.0;
+    localparam real DAC_PERIOD      = 2.5;
+    localparam real CLOCK_LAG       = 1.0;
+    localparam real DRIVER_DELAY    = 0.8;
+    localparam real TRIM_DELAY      = 1.0;
+    localparam real STROBE_DELAY    = 0.5;
+    localparam real COMPARATOR_TIME = 8.0;
+    localparam int  LOAD_CYCLE      = 3;
+    localparam int  FIRST_STROBE    = 6;
+    localparam int  REPORT_A_CYCLE  = 29;
+    localparam int  REPORT_B_CYCLE  = 30;
     localparam int  CAL_CYCLES      = 31;
-    localparam int  REPORT_1_CYCLE  = 17;
-    localparam int  REPORT_2_CYCLE  = 30;
     localparam int  MAX_CYCLES      = 80;
     localparam int  DECISIONS       = 12;
+    localparam real DECISION_TIME   = 40.0;
+    localparam real SAMPLE_WIDTH    = 10.0;
     localparam real STROBE_WIDTH    = 20.0;
-    localparam real COMPARATOR_TIME = 3.0;
-    localparam real WATCHDOG_NS     = 40000.0;
+    localparam real MIN_LAUNCH      = 18.0;
+    localparam real MIN_ARRIVAL     = 10.0;
+    localparam real WATCHDOG_NS     = 60000.0;
 
     logic       clk_cal = 1'b0;
     logic       clk_dac = 1'b0;
@@ -20,7 +31,7 @@ module cuasdac_cal_tb;
     logic       cmp;
     logic       mode    = 1'b0;
     logic [5:0] trim;
-    logic       sce, pat, sample, strobe, cmp_en, cal_done, mix;
+    logic       sce, pat, sample, strobe, cmp_en, cal_done, cal_fail, mix;
 
     cuasdac_cal dut (.*);
 
@@ -33,33 +44,35 @@ module cuasdac_cal_tb;
     endtask
 
     // Run both clocks
-    // The 400 MHz edge leads each clk_cal edge by 0.3 ns, as after the
-    // divider, so a pattern change is taken 2.2 ns after the clk_cal edge.
+    // clk_cal comes from a divider on the 400 MHz clock and lags it by
+    // CLOCK_LAG, so a pattern change is taken 1.5 ns after its clk_cal edge.
     always #(HALF_PERIOD) clk_cal = ~clk_cal;
 
     initial begin
-        #2.2;
+        #(DAC_PERIOD - CLOCK_LAG);
         forever begin
             clk_dac = 1'b1;
-            #1.25;
+            #(DAC_PERIOD / 2.0);
             clk_dac = 1'b0;
-            #1.25;
+            #(DAC_PERIOD / 2.0);
         end
     end
+
+    // Count clk_cal edges since the reset release
+    int edges = 0;
+
+    always @(posedge clk_cal) edges++;
 
     // Analog side
     // Mismatch and offset are in trim codes. A positive mismatch makes tap 5
     // strong, so the balanced code is 32 - mismatch, and a positive offset
     // pushes the comparator towards cmp = 1.
-    real mismatch;
-    real offset;
-    logic pattern;
-    logic pattern_valid = 1'b0;
-    real held;
-    logic held_pattern;
-    logic held_valid;
-    int strobes;
-    real strobe_rise = 0.0;
+    real  mismatch = 0.0;
+    real  offset   = 0.0;
+    logic retimed, loaded, loaded_valid;
+    logic applied, applied_valid = 1'b0;
+    logic [5:0] trim_applied;
+    real  level_moved = 0.0;
 
     function automatic real level(input logic pattern_a, input logic [5:0] code);
         real imbalance;
@@ -67,41 +80,111 @@ module cuasdac_cal_tb;
         return pattern_a ? imbalance / 2.0 : -imbalance / 2.0;
     endfunction
 
-    // Load the pattern on the 400 MHz clock
+    // Retime the pattern bit, then load taps 5 and 6 from it
     always @(posedge clk_dac) begin
-        pattern       <= pat;
-        pattern_valid <= sce;
+        retimed      <= pat;
+        loaded       <= retimed;
+        loaded_valid <= sce;
+    end
+
+    // Drive the outputs once the tap latches open
+    always @(negedge clk_dac) begin
+        applied       <= #(DRIVER_DELAY) loaded;
+        applied_valid <= #(DRIVER_DELAY) loaded_valid;
+    end
+
+    // Move the trim ladder
+    always @(trim) trim_applied <= #(TRIM_DELAY) trim;
+
+    always @(applied or applied_valid or trim_applied) level_moved = $realtime;
+
+    // Comparator and its checks
+    real        held;
+    logic       held_pattern, held_valid;
+    logic [5:0] held_trim;
+    int         strobes;
+    int         reference [2];
+    real        pat_launch, sample_rise, strobe_rise;
+    real        launch_margin, arrival_margin;
+
+    always @(pat) pat_launch = $realtime;
+
+    // Check the sample window against the decision schedule
+    always @(posedge sample) if (rst_n === 1'b1) begin
+        if (edges != FIRST_STROBE - 2 + 2 * strobes)
+            fail($sformatf("sample rose after clk_cal edge %0d", edges));
+        if (sample_rise >= 0.0 && $realtime - sample_rise != DECISION_TIME)
+            fail($sformatf("samples %0.3f ns apart", $realtime - sample_rise));
+        sample_rise = $realtime;
+        if (sample_rise == strobe_rise) fail("sample rose on the strobe's edge");
     end
 
     // Hold the level when sampling ends
-    always @(negedge sample) begin
-        held         = level(pattern, trim);
-        held_pattern = pattern;
-        held_valid   = pattern_valid;
+    always @(negedge sample) if (rst_n === 1'b1) begin
+        if ($realtime - sample_rise != SAMPLE_WIDTH)
+            fail($sformatf("sample high for %0.3f ns", $realtime - sample_rise));
+        if (level_moved > sample_rise) fail("level moved while sampling");
+        held         = level(applied, trim_applied);
+        held_pattern = applied;
+        held_valid   = applied_valid;
+        held_trim    = trim_applied;
     end
 
-    // Decide at the strobe
-    always @(posedge strobe) begin
-        logic decision;
+    // Decide at the strobe and follow the search in a reference model
+    always @(posedge strobe) if (rst_n === 1'b1) begin
+        int         search, position;
+        logic [5:0] trial;
+        logic       decision;
+
+        search   = strobes % 2;
+        position = 5 - strobes / 2;
+        trial    = 6'(reference[search]) | (6'd1 << position);
         strobes++;
+
+        if (edges != FIRST_STROBE - 2 + 2 * strobes)
+            fail($sformatf("strobe %0d rose at clk_cal edge %0d", strobes, edges));
+        if (strobe_rise >= 0.0 && $realtime - strobe_rise != DECISION_TIME)
+            fail($sformatf("strobes %0.3f ns apart", $realtime - strobe_rise));
         strobe_rise = $realtime;
-        if (clk_cal !== 1'b0) fail("strobe rose outside the low half of clk_cal");
+        if (strobe_rise == sample_rise) fail("strobe rose on the sample's edge");
+        if (strobes > DECISIONS) fail("more strobes than decisions");
+
         if (sample !== 1'b0) fail("strobe while sampling");
         if (cmp_en !== 1'b1) fail("strobe with the comparator disabled");
-        if (!held_valid || !pattern_valid || sce !== 1'b1)
+        if (!held_valid || !applied_valid || sce !== 1'b1)
             fail("decision on a level that is not a calibration pattern");
-        if (pattern === held_pattern) fail("pattern did not change before the strobe");
-        if (held_pattern !== (strobes <= DECISIONS / 2 ? 1'b1 : 1'b0))
-            fail("wrong polarity order between the searches");
-        decision = (level(pattern, trim) - held + offset) > 0.0;
-        #(COMPARATOR_TIME);
+        if (applied === held_pattern) fail("pattern did not change before the strobe");
+        if (held_pattern !== (search == 0 ? 1'b1 : 1'b0))
+            fail($sformatf("search %s sampled the wrong pattern", search == 0 ? "A" : "B"));
+        if (held_trim !== trial)
+            fail($sformatf("trial code %0d instead of %0d", held_trim, trial));
+        if (trim_applied !== held_trim) fail("trim moved between the sample and the strobe");
+
+        if (strobe_rise - pat_launch < MIN_LAUNCH)
+            fail($sformatf("compared pattern launched %0.3f ns before the strobe",
+                           strobe_rise - pat_launch));
+        if (strobe_rise - level_moved < MIN_ARRIVAL)
+            fail($sformatf("compared pattern arrived %0.3f ns before the strobe",
+                           strobe_rise - level_moved));
+        if (strobe_rise - pat_launch < launch_margin) launch_margin = strobe_rise - pat_launch;
+        if (strobe_rise - level_moved < arrival_margin) arrival_margin = strobe_rise - level_moved;
+
+        decision = (level(applied, trim_applied) - held + offset) > 0.0;
+        if ((search == 0 ? decision : ~decision) == 1'b1)
+            reference[search] = reference[search] | (1 << position);
+
+        // Make cmp unknown until the latch resolves, so a result taken early shows
+        #(STROBE_DELAY);
+        cmp = 1'bx;
+        #(COMPARATOR_TIME - STROBE_DELAY);
         cmp = decision;
     end
 
     // Check the strobe width
-    always @(negedge strobe) begin
-        if (strobe_rise > 0.0 && $realtime - strobe_rise != STROBE_WIDTH)
+    always @(negedge strobe) if (rst_n === 1'b1) begin
+        if ($realtime - strobe_rise != STROBE_WIDTH)
             fail($sformatf("strobe high for %0.3f ns", $realtime - strobe_rise));
+        if ($realtime == sample_rise) fail("strobe fell on the sample's edge");
     end
 
     // Stop a hung run
@@ -114,25 +197,24 @@ module cuasdac_cal_tb;
 
     // Check every output against its reset value
     task automatic check_reset_values();
-        if ({trim, sce, pat, sample, strobe, cmp_en, cal_done, mix} !==
-            {6'd32, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0})
-            fail($sformatf("reset values trim=%0d sce=%b pat=%b sample=%b strobe=%b cmp_en=%b cal_done=%b mix=%b",
-                           trim, sce, pat, sample, strobe, cmp_en, cal_done, mix));
+        if ({trim, sce, pat, sample, strobe, cmp_en, cal_done, cal_fail, mix} !==
+            {6'd32, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0})
+            fail($sformatf("reset values trim=%0d sce=%b pat=%b sample=%b strobe=%b cmp_en=%b cal_done=%b cal_fail=%b mix=%b",
+                           trim, sce, pat, sample, strobe, cmp_en, cal_done, cal_fail, mix));
     endtask
 
     // Reduce with XOR because Icarus 13 flags a known concatenation as unknown
     task automatic check_known();
-        if ((^{trim, sce, pat, sample, strobe, cmp_en, cal_done, mix}) === 1'bx)
-            fail($sformatf("unknown output trim=%b sce=%b pat=%b sample=%b strobe=%b cmp_en=%b cal_done=%b mix=%b",
-                           trim, sce, pat, sample, strobe, cmp_en, cal_done, mix));
+        if ((^{trim, sce, pat, sample, strobe, cmp_en, cal_done, cal_fail, mix}) === 1'bx)
+            fail($sformatf("unknown output trim=%b sce=%b pat=%b sample=%b strobe=%b cmp_en=%b cal_done=%b cal_fail=%b mix=%b",
+                           trim, sce, pat, sample, strobe, cmp_en, cal_done, cal_fail, mix));
     endtask
 
     // Assert reset mid-cycle and release it mid-cycle
     task automatic apply_reset();
         @(negedge clk_cal);
         #3.0;
-        rst_n   = 1'b0;
-        strobes = 0;
+        rst_n = 1'b0;
         #1.0;
         check_known();
         check_reset_values();
@@ -141,58 +223,78 @@ module cuasdac_cal_tb;
         check_reset_values();
         @(negedge clk_cal);
         #3.0;
-        rst_n = 1'b1;
+        strobes        = 0;
+        reference      = '{0, 0};
+        sample_rise    = -1.0;
+        strobe_rise    = -1.0;
+        launch_margin  = 1.0e9;
+        arrival_margin = 1.0e9;
+        edges          = 0;
+        rst_n          = 1'b1;
     endtask
+
+    // Clamp a code to the trim range
+    function automatic int clamp(input int code);
+        return code < 0 ? 0 : (code > 63 ? 63 : code);
+    endfunction
 
     // Run one calibration and compare with the expected codes
     task automatic calibrate(input real case_mismatch, input real case_offset);
-        int  cycles, expected_first, expected_second, expected_final;
-        int  first_code, second_code;
-        real released, ideal;
+        int   expected_a, expected_b, expected_final;
+        logic expected_fail;
+        int   code_a, code_b;
+        real  released, ideal;
 
         mismatch = case_mismatch;
         offset   = case_offset;
         $display("case mismatch %0.2f codes, offset %0.2f codes", mismatch, offset);
 
-        // Search 1 keeps codes below 32 - m + o, search 2 codes up to 32 - m - o
-        expected_first  = $rtoi($ceil(32.0 - mismatch + offset)) - 1;
-        expected_second = $rtoi($floor(32.0 - mismatch - offset));
-        if (expected_first < 0) expected_first = 0;
-        if (expected_first > 63) expected_first = 63;
-        if (expected_second < 0) expected_second = 0;
-        if (expected_second > 63) expected_second = 63;
-        expected_final = (expected_first + expected_second + 1) / 2;
-        ideal = 32.0 - mismatch;
+        // Search A keeps codes below 32 - m + o, search B codes up to 32 - m - o
+        expected_a     = clamp($rtoi($ceil(32.0 - mismatch + offset)) - 1);
+        expected_b     = clamp($rtoi($floor(32.0 - mismatch - offset)));
+        expected_final = (expected_a + expected_b + 1) / 2;
+        expected_fail  = expected_a == 0 || expected_a == 63 || expected_b == 0 || expected_b == 63;
+        ideal          = 32.0 - mismatch;
 
         mode = 1'b1;
         apply_reset();
-        released    = $realtime;
-        cycles      = 0;
-        first_code  = -1;
-        second_code = -1;
+        released = $realtime;
+        code_a   = -1;
+        code_b   = -1;
 
-        while (cal_done !== 1'b1 && cycles < MAX_CYCLES) begin
+        while (cal_done !== 1'b1 && edges < MAX_CYCLES) begin
             @(posedge clk_cal);
-            cycles++;
             #1.0;
             check_known();
-            if (cal_done !== 1'b1 && mix !== 1'b0) fail("mix high before cal_done");
-            if (cycles == REPORT_1_CYCLE) first_code = int'(trim);
-            if (cycles == REPORT_2_CYCLE) second_code = int'(trim);
+            if (cal_done !== 1'b1) begin
+                if (mix !== 1'b0) fail("mix high before cal_done");
+                if (cal_fail !== 1'b0) fail("cal_fail high before cal_done");
+                if (edges < LOAD_CYCLE && (sce !== 1'b0 || cmp_en !== 1'b0))
+                    fail("comparator or pattern on before the load phase");
+                if (edges >= LOAD_CYCLE && (sce !== 1'b1 || cmp_en !== 1'b1))
+                    fail("comparator or pattern off during the calibration");
+            end
+            if (edges == REPORT_A_CYCLE) code_a = int'(trim);
+            if (edges == REPORT_B_CYCLE) code_b = int'(trim);
         end
 
         $display("  cal_done at clk_cal edge %0d, %0.1f ns after rst_n release",
-                 cycles, $realtime - 1.0 - released);
-        $display("  search codes %0d and %0d, final trim %0d (expected %0d %0d %0d, ideal %0.2f)",
-                 first_code, second_code, trim, expected_first, expected_second,
-                 expected_final, ideal);
+                 edges, $realtime - 1.0 - released);
+        $display("  compared pattern launched %0.1f ns and applied %0.1f ns before each strobe",
+                 launch_margin, arrival_margin);
+        $display("  search codes %0d and %0d, final trim %0d, cal_fail %b (expected %0d %0d %0d %b, ideal %0.2f)",
+                 code_a, code_b, trim, cal_fail, expected_a, expected_b, expected_final,
+                 expected_fail, ideal);
 
-        if (cycles != CAL_CYCLES) fail($sformatf("cal_done after %0d cycles", cycles));
+        if (edges != CAL_CYCLES) fail($sformatf("cal_done after %0d cycles", edges));
         if (strobes != DECISIONS) fail($sformatf("%0d strobes", strobes));
-        if (first_code != expected_first) fail("first search code");
-        if (second_code != expected_second) fail("second search code");
+        if (reference[0] != expected_a || reference[1] != expected_b)
+            fail($sformatf("bench decisions give codes %0d and %0d", reference[0], reference[1]));
+        if (code_a != expected_a) fail("code of search A");
+        if (code_b != expected_b) fail("code of search B");
         if (int'(trim) != expected_final) fail("final trim");
-        if ((real'(trim) - ideal) > 1.0 || (ideal - real'(trim)) > 1.0)
+        if (cal_fail !== expected_fail) fail("cal_fail");
+        if (!expected_fail && ((real'(trim) - ideal) > 1.0 || (ideal - real'(trim)) > 1.0))
             fail("final trim more than one step from the ideal code");
 
         // Check the final state holds and mode is obeyed
@@ -204,7 +306,8 @@ module cuasdac_cal_tb;
         repeat (8) @(posedge clk_cal);
         #1.0;
         check_known();
-        if (cal_done !== 1'b1 || int'(trim) != expected_final || strobes != DECISIONS)
+        if (cal_done !== 1'b1 || cal_fail !== expected_fail || int'(trim) != expected_final
+            || strobes != DECISIONS)
             fail("final state not held");
         mode = 1'b1;
         #1.0;
@@ -212,15 +315,24 @@ module cuasdac_cal_tb;
     endtask
 
     // Abort a calibration part-way with reset
-    task automatic abort_midway();
-        $display("case reset during the first search");
+    task automatic abort_at(input int cycle, input logic expect_sample, input logic expect_strobe);
+        $display("case reset in cycle %0d", cycle);
         mismatch = 0.0;
         offset   = 0.0;
         mode     = 1'b1;
         apply_reset();
-        repeat (9) @(posedge clk_cal);
+        repeat (cycle) @(posedge clk_cal);
+        @(negedge clk_cal);
+        #3.0;
+        check_known();
+        if (sce !== 1'b1 || cmp_en !== 1'b1 || cal_done !== 1'b0
+            || sample !== expect_sample || strobe !== expect_strobe)
+            fail($sformatf("cycle %0d sce=%b cmp_en=%b cal_done=%b sample=%b strobe=%b",
+                           cycle, sce, cmp_en, cal_done, sample, strobe));
+        rst_n = 1'b0;
         #1.0;
-        if (sample !== 1'b1 || sce !== 1'b1) fail("not searching at cycle 9");
+        check_known();
+        check_reset_values();
     endtask
 
     initial begin
@@ -237,19 +349,38 @@ module cuasdac_cal_tb;
         check_reset_values();
         $display("power-up reset checked");
 
-        abort_midway();
+        abort_at(8, 1'b1, 1'b1);
 
+        // Mismatch and offset at their limits
         calibrate( 8.0,  16.0);
         calibrate( 8.0, -16.0);
         calibrate(-8.0,  16.0);
         calibrate(-8.0, -16.0);
+
+        // Ordinary cases
         calibrate( 0.0,   0.0);
         calibrate( 0.0,  16.0);
         calibrate( 3.3,  -7.6);
         calibrate(-5.5,  12.25);
 
+        // Searches ending next to and at either end of the range
+        calibrate(-15.0,  16.0);
+        calibrate(-15.0,  16.5);
+        calibrate( 14.5, -16.0);
+        calibrate( 15.0, -16.0);
+        calibrate(-14.5, -16.0);
+        calibrate(-15.0, -16.0);
+        calibrate( 15.0,  16.0);
+        calibrate( 15.5,  16.0);
+
+        // Mismatch or offset beyond the trim range
+        calibrate( 40.0,   0.0);
+        calibrate(-40.0,   0.0);
+        calibrate(  0.0,  40.0);
+        calibrate(  0.0, -40.0);
+
         errors_before = errors;
-        abort_midway();
+        abort_at(30, 1'b0, 1'b0);
         calibrate(-2.0, 1.0);
         if (errors != errors_before) $display("  restart after reset failed");
 

@@ -1,6 +1,8 @@
 """Measurement tests"""
 
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -29,7 +31,6 @@ def test_tone_amplitude_of_known_sine():
     v = 0.6 + 0.25 * np.sin(2 * np.pi * 100e6 * t + 0.4)
     amplitude = measure.tone_amplitude(t, v, 100e6, 50e-9, 32)
     assert amplitude == pytest.approx(0.25, rel=2e-3)
-    assert not 0.5 * amplitude == pytest.approx(0.25, rel=2e-3)
 
 
 def test_tone_amplitude_rejects_third_harmonic():
@@ -51,6 +52,8 @@ def test_ratio_sign():
     assert measure.ratio_db(0.1, 0.2) == pytest.approx(-20 * math.log10(2))
     with pytest.raises(measure.MeasureError):
         measure.ratio_db(0.0, 0.1)
+    with pytest.raises(measure.MeasureError):
+        measure.ratio_db(0.1, -0.2)
 
 
 # Levels 0 1 2 3.5 5: the fitted line is 1.25 D - 0.2, so the worst deviation
@@ -74,9 +77,9 @@ def test_inl_of_straight_line_is_zero():
 
 
 def test_inl_rejects_bad_sets():
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.MeasureError, match="too few"):
         measure.inl_pct([0, 1], [0.0, 1.0])
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.MeasureError, match="repeat"):
         measure.inl_pct([0, 1, 1], [0.0, 1.0, 2.0])
 
 
@@ -171,7 +174,7 @@ def test_short_record_fails(tmp_path):
 
 def test_ragged_file_fails(tmp_path):
     (tmp_path / "ragged.data").write_text("0 0.1\n1e-9 0.2 5\n2e-9 0.3\n")
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.MeasureError, match="columns"):
         measure.read_wrdata(tmp_path / "ragged.data")
 
 
@@ -219,7 +222,7 @@ def test_spectrum_finds_a_known_tone_on_its_bin():
 
 def test_spectrum_refuses_a_window_outside_the_record():
     t = np.linspace(0.0, 100e-9, 1001)
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.MeasureError, match="outside"):
         measure.spectrum(t, np.sin(t), 50e-9, 150e-9, 25e-12)
 
 
@@ -230,3 +233,383 @@ def test_deviation_has_the_sign_of_the_kink():
     deviation = measure.deviation_pct(codes, levels)
     assert np.argmax(deviation) == 5 and deviation[5] > 0
     assert measure.inl_pct(codes, levels) == pytest.approx(np.max(np.abs(deviation)))
+
+
+# Command line helpers
+
+FIGURE = re.compile(r"^\S+ = ")
+
+
+def run(argv, capsys):
+    try:
+        code = measure.main([str(arg) for arg in argv])
+    except SystemExit as stop:
+        code = stop.code
+    captured = capsys.readouterr()
+    figures = [line for line in captured.out.splitlines() if FIGURE.match(line)]
+    return code, figures, captured.err
+
+
+def figure(argv, capsys):
+    code, figures, err = run(argv, capsys)
+    assert code == 0, err
+    assert len(figures) == 1
+    return float(figures[0].split(" = ")[1])
+
+
+def assert_refused(argv, capsys, match=None):
+    code, figures, err = run(argv, capsys)
+    assert code not in (0, None)
+    assert figures == []
+    if match:
+        assert re.search(match, err), err
+
+
+def differential(path, t, v):
+    return write_wrdata(path, t, 0.6 + 0.5 * v, 0.6 - 0.5 * v)
+
+
+def spoil(path, row, field, token):
+    lines = path.read_text().splitlines()
+    fields = lines[row].split()
+    fields[field] = token
+    lines[row] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# Mixing ratio from two bursts
+
+def burst_record(path, first, second, switch=200e-9):
+    t = uneven_grid(400e-9)
+    (first_freq, first_amplitude), (second_freq, second_amplitude) = first, second
+    v = np.where(t < switch,
+                 first_amplitude * np.sin(2 * np.pi * first_freq * t),
+                 second_amplitude * np.sin(2 * np.pi * second_freq * t))
+    return differential(path, t, v)
+
+
+def window(freq, start, prefix=""):
+    return [f"--{prefix}freq", freq, f"--{prefix}start", start, f"--{prefix}periods", round(160e-9 * freq)]
+
+
+FIRST, SECOND = 20e-9, 220e-9
+SIX_DB = 20 * math.log10(2)
+
+
+@pytest.mark.parametrize("first, second, measured, reference, expected", [
+    ((100e6, 0.2), (300e6, 0.1), (300e6, SECOND), (100e6, FIRST), -SIX_DB),
+    ((100e6, 0.2), (300e6, 0.1), (100e6, FIRST), (300e6, SECOND), SIX_DB),
+    ((300e6, 0.1), (100e6, 0.2), (300e6, FIRST), (100e6, SECOND), -SIX_DB),
+    ((300e6, 0.1), (100e6, 0.2), (100e6, SECOND), (300e6, FIRST), SIX_DB),
+    ((300e6, 0.2), (100e6, 0.1), (300e6, FIRST), (100e6, SECOND), SIX_DB),
+    ((100e6, 0.1), (300e6, 0.2), (300e6, SECOND), (100e6, FIRST), SIX_DB),
+])
+def test_command_line_ratio_of_bursts(tmp_path, capsys, first, second, measured, reference, expected):
+    path = burst_record(tmp_path / "bursts.data", first, second)
+    argv = ["ratio", path, "--column", 1, "--minus", 2, *window(*measured), *window(*reference, prefix="ref-"),
+            "--name", "mixing_delta_db"]
+    assert figure(argv, capsys) == pytest.approx(expected, abs=0.05)
+
+
+# Windows that a step must move
+
+def test_command_line_tone_follows_an_amplitude_step(tmp_path, capsys):
+    t = uneven_grid(400e-9)
+    amplitude = np.where(t < 200e-9, 0.2, 0.05)
+    path = differential(tmp_path / "step.data", t, amplitude * np.sin(2 * np.pi * 100e6 * t))
+
+    def carrier(start):
+        return figure(["tone", path, "--column", 1, "--minus", 2, "--freq", 100e6, "--start", start,
+                       "--periods", 16], capsys)
+
+    assert carrier(40e-9) == pytest.approx(200.0, rel=2e-3)
+    assert carrier(200e-9) == pytest.approx(50.0, rel=2e-3)
+    assert carrier(160e-9) == pytest.approx((4 * 200.0 + 12 * 50.0) / 16, rel=2e-3)
+
+
+def step_grid(stop, corners):
+    t = np.union1d(uneven_grid(stop), corners)
+    return t[t <= stop]
+
+
+def test_command_line_power_follows_a_current_step(tmp_path, capsys):
+    corners = [0.0, 300e-9, 300e-9 + 1e-12, 600e-9]
+    t = step_grid(600e-9, corners)
+    load = np.interp(t, corners, [0.01, 0.01, 0.03, 0.03])
+    path = write_wrdata(tmp_path / "supply.data", t, np.full_like(t, 1.8), -load)
+
+    def power(start, stop):
+        return figure(["power", path, "--source-current", "--start", start, "--stop", stop, "--name", "power_mw"],
+                      capsys)
+
+    assert power(50e-9, 250e-9) == pytest.approx(18.0, rel=1e-5)
+    assert power(350e-9, 550e-9) == pytest.approx(54.0, rel=1e-5)
+    assert power(250e-9, 450e-9) == pytest.approx((18.0 * 50e-9 + 54.0 * 150e-9) / 200e-9, rel=1e-5)
+
+
+# Non-finite and out-of-range arguments
+
+def write_record(folder, kind):
+    t = uneven_grid(60e-9)
+    if kind == "carrier":
+        return differential(folder / "carrier.data", t, 0.24 * np.sin(2 * np.pi * 100e6 * t))
+    if kind == "supplies":
+        return write_wrdata(folder / "supplies.data", t, np.full_like(t, 1.8), np.full_like(t, -0.01))
+    return write_wrdata(folder / "levels.data", np.arange(5.0), np.array([0.0, 1.0, 2.0, 3.5, 5.0]))
+
+
+TONE = ["--freq", "100e6", "--start", "10e-9", "--periods", "4"]
+REFERENCE = ["--ref-freq", "100e6", "--ref-start", "30e-9", "--ref-periods", "2"]
+WINDOW = ["--start", "10e-9", "--stop", "50e-9"]
+COMMANDS = {
+    "tone": ("carrier", ["--minus", "2", *TONE], pytest.approx(240.0, rel=2e-3)),
+    "ratio": ("carrier", ["--minus", "2", *TONE, *REFERENCE], pytest.approx(0.0, abs=0.01)),
+    "power": ("supplies", ["--source-current", *WINDOW], pytest.approx(18.0, rel=1e-5)),
+    "inl": ("levels", [], pytest.approx(6.0, rel=1e-5)),
+    "dip": ("supplies", WINDOW, pytest.approx(0.0, abs=1e-6)),
+}
+
+
+def command(folder, name, replace=None):
+    kind, options, _ = COMMANDS[name]
+    options = list(options)
+    for option, value in (replace or {}).items():
+        if option in options:
+            options[options.index(option) + 1] = value
+        else:
+            options += [option, value]
+    return [name, str(write_record(folder, kind)), *options]
+
+
+@pytest.mark.parametrize("name", sorted(COMMANDS))
+def test_command_line_reference_records(tmp_path, capsys, name):
+    assert figure(command(tmp_path, name), capsys) == COMMANDS[name][2]
+
+
+@pytest.mark.parametrize("name, option, value", [
+    ("tone", "--freq", "nan"),
+    ("tone", "--freq", "inf"),
+    ("tone", "--freq", "-inf"),
+    ("tone", "--freq", "-100e6"),
+    ("tone", "--freq", "0"),
+    ("tone", "--start", "nan"),
+    ("tone", "--start", "inf"),
+    ("tone", "--start", "-inf"),
+    ("tone", "--periods", "0"),
+    ("tone", "--periods", "-16"),
+    ("tone", "--periods", "nan"),
+    ("ratio", "--freq", "nan"),
+    ("ratio", "--freq", "inf"),
+    ("ratio", "--start", "nan"),
+    ("ratio", "--periods", "0"),
+    ("ratio", "--ref-freq", "nan"),
+    ("ratio", "--ref-freq", "inf"),
+    ("ratio", "--ref-start", "nan"),
+    ("ratio", "--ref-start", "inf"),
+    ("ratio", "--ref-periods", "0"),
+    ("ratio", "--ref-periods", "-8"),
+    ("power", "--start", "nan"),
+    ("power", "--start", "-inf"),
+    ("power", "--stop", "nan"),
+    ("power", "--stop", "inf"),
+    ("power", "--stop", "5e-9"),
+    ("dip", "--start", "nan"),
+    ("dip", "--start", "-inf"),
+    ("dip", "--stop", "nan"),
+    ("dip", "--stop", "inf"),
+    ("dip", "--stop", "5e-9"),
+])
+def test_command_line_refuses_bad_arguments(tmp_path, capsys, name, option, value):
+    assert_refused(command(tmp_path, name, {option: value}), capsys)
+
+
+@pytest.mark.parametrize("name, option, value", [
+    ("tone", "--column", "0"),
+    ("tone", "--column", "-1"),
+    ("tone", "--column", "3"),
+    ("tone", "--minus", "0"),
+    ("tone", "--minus", "3"),
+    ("ratio", "--column", "0"),
+    ("ratio", "--column", "3"),
+    ("ratio", "--minus", "0"),
+    ("ratio", "--minus", "3"),
+    ("inl", "--column", "0"),
+    ("inl", "--column", "2"),
+    ("inl", "--minus", "0"),
+    ("inl", "--minus", "2"),
+    ("dip", "--column", "0"),
+    ("dip", "--column", "3"),
+    ("dip", "--minus", "0"),
+    ("dip", "--minus", "3"),
+])
+def test_command_line_refuses_missing_columns(tmp_path, capsys, name, option, value):
+    assert_refused(command(tmp_path, name, {option: value}), capsys, match="column")
+
+
+@pytest.mark.parametrize("name", sorted(COMMANDS))
+@pytest.mark.parametrize("field, token", [(1, "nan"), (1, "inf"), (1, "-inf"), (0, "nan")])
+def test_command_line_refuses_non_finite_data(tmp_path, capsys, name, field, token):
+    argv = command(tmp_path, name)
+    spoil(Path(argv[1]), 3, field, token)
+    assert_refused(argv, capsys, match="not finite")
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
+def test_non_finite_figure_is_not_printed(capsys, value):
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        measure._print_figure("carrier_mv", value)
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("freq, start, periods", [
+    (math.nan, 20e-9, 16),
+    (math.inf, 20e-9, 16),
+    (100e6, math.nan, 16),
+    (100e6, -math.inf, 16),
+    (100e6, 20e-9, math.nan),
+    (100e6, 20e-9, math.inf),
+    (100e6, 20e-9, 0),
+    (100e6, 20e-9, -4),
+    (100e6, 20e-9, 2.5),
+])
+def test_tone_refuses_bad_arguments(freq, start, periods):
+    t = uneven_grid(200e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_amplitude(t, np.sin(2 * np.pi * 100e6 * t), freq, start, periods)
+
+
+@pytest.mark.parametrize("function", ["tone", "power", "dip"])
+@pytest.mark.parametrize("token", [math.nan, math.inf])
+def test_functions_refuse_non_finite_data(function, token):
+    t = uneven_grid(200e-9)
+    v = 1.8 + 0.1 * np.sin(2 * np.pi * 100e6 * t)
+    v[len(t) // 2] = token
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        if function == "tone":
+            measure.tone_amplitude(t, v, 100e6, 20e-9, 16)
+        elif function == "power":
+            measure.average_power(t, v, np.full_like(t, 0.01), 20e-9, 180e-9)
+        else:
+            measure.supply_dip(t, v, 20e-9, 180e-9)
+
+
+@pytest.mark.parametrize("start, stop", [(math.nan, 180e-9), (20e-9, math.nan), (20e-9, math.inf),
+                                         (-math.inf, 180e-9), (180e-9, 20e-9)])
+def test_power_refuses_bad_windows(start, stop):
+    t = uneven_grid(200e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.average_power(t, np.full_like(t, 1.8), np.full_like(t, 0.01), start, stop)
+
+
+# Static-level fit and worst case
+
+@pytest.mark.parametrize("levels", [[0.7, 0.7, 0.7, 0.7, 0.7], [0.0, 1.0, math.nan, 3.0, 4.0],
+                                    [math.nan, 1.0, 2.0, 3.0, 4.0]])
+def test_inl_refuses_flat_and_nan_levels(levels):
+    with pytest.raises(measure.MeasureError, match="range|finite"):
+        measure.inl_pct(np.arange(5), np.array(levels))
+
+
+@pytest.mark.parametrize("levels, match", [(["0.7"] * 5, "range"), (["0", "1", "nan", "3", "4"], "finite")])
+def test_command_line_inl_refuses_flat_and_nan_levels(tmp_path, capsys, levels, match):
+    path = tmp_path / "levels.data"
+    path.write_text("".join(f"{code} {level}\n" for code, level in enumerate(levels)))
+    assert_refused(["inl", path], capsys, match=match)
+
+
+@pytest.mark.parametrize("larger_is_worse", [True, False])
+@pytest.mark.parametrize("values", [[math.nan, -70.0, -65.0], [-70.0, -65.0, math.nan]])
+def test_worst_refuses_nan_first_or_last(values, larger_is_worse):
+    with pytest.raises(measure.MeasureError, match="NaN"):
+        measure.worst(values, larger_is_worse)
+
+
+# IM3 of unequal tones
+
+# The tones are 1 dB apart and one product is 10 dB below the other, so the
+# answer is -60 dBc only when each product is taken against its nearer tone.
+# Against the farther tone it would be -59 or -61 dBc.
+@pytest.mark.parametrize("larger", ["low", "high"])
+@pytest.mark.parametrize("dominant", ["lower", "upper"])
+@pytest.mark.parametrize("swap", [False, True])
+def test_im3_of_unequal_tones(larger, dominant, swap):
+    samples, fs = 8192, 400e6
+    n = np.arange(samples)
+    low, high = 2000, 2100
+    one_db = 10 ** (-1 / 20)
+    amplitude = {"low": 0.3 if larger == "low" else 0.3 * one_db,
+                 "high": 0.3 if larger == "high" else 0.3 * one_db}
+    level = {"lower": -60.0 if dominant == "lower" else -70.0,
+             "upper": -60.0 if dominant == "upper" else -70.0}
+
+    def line(index, size):
+        return size * np.cos(2 * np.pi * index * n / samples + 0.1 * index)
+
+    signal = (line(low, amplitude["low"]) + line(high, amplitude["high"])
+              + line(2 * low - high, amplitude["low"] * 10 ** (level["lower"] / 20))
+              + line(2 * high - low, amplitude["high"] * 10 ** (level["upper"] / 20)))
+    tones = (high * fs / samples, low * fs / samples) if swap else (low * fs / samples, high * fs / samples)
+    assert measure.im3_dbc(signal, fs, *tones) == pytest.approx(-60.0, abs=0.05)
+
+
+# Supply dip
+
+NOTCH = [300e-9, 310e-9, 320e-9]
+
+
+def notch_record(stop=600e-9, clear=None):
+    t = step_grid(stop, [0.0, *NOTCH, stop])
+    if clear is not None:
+        t = t[np.abs(t - clear) > 1e-9]
+    v = np.interp(t, [0.0, *NOTCH, stop], [1.8, 1.8, 1.76, 1.8, 1.8])
+    return t, v
+
+
+def test_dip_of_a_triangular_notch():
+    t, v = notch_record()
+    mean = 1.8 - 0.5 * 0.04 * 20e-9 / 200e-9
+    assert measure.supply_dip(t, v, 200e-9, 400e-9) == pytest.approx(mean - 1.76, abs=1e-9)
+    assert mean - 1.76 == pytest.approx(0.038)
+
+
+def test_dip_interpolates_the_window_end():
+    stop = 305.3e-9
+    t, v = notch_record(clear=stop)
+    depth = 0.04 * (stop - NOTCH[0]) / (NOTCH[1] - NOTCH[0])
+    mean = 1.8 - 0.5 * depth * (stop - NOTCH[0]) / (stop - 250e-9)
+    assert measure.supply_dip(t, v, 250e-9, stop) == pytest.approx(mean - (1.8 - depth), abs=1e-9)
+
+
+def test_dip_away_from_the_notch_is_zero():
+    t, v = notch_record()
+    assert abs(measure.supply_dip(t, v, 400e-9, 600e-9)) < 1e-12
+    assert abs(measure.supply_dip(t, v, 20e-9, 299e-9)) < 1e-12
+
+
+@pytest.mark.parametrize("start, stop", [(500e-9, 700e-9), (-10e-9, 100e-9), (400e-9, 200e-9),
+                                         (300e-9, 300e-9), (math.nan, 400e-9), (200e-9, math.inf)])
+def test_dip_refuses_bad_windows(start, stop):
+    t, v = notch_record()
+    with pytest.raises(measure.MeasureError):
+        measure.supply_dip(t, v, start, stop)
+
+
+def test_command_line_dip(tmp_path, capsys):
+    t, v = notch_record()
+    path = write_wrdata(tmp_path / "vrefp.data", t, v)
+
+    def dip(start, stop):
+        return figure(["dip", path, "--column", 1, "--start", start, "--stop", stop, "--name", "vrefp_dip_mv"],
+                      capsys)
+
+    assert dip(200e-9, 400e-9) == pytest.approx(38.0, abs=1e-6)
+    assert abs(dip(400e-9, 600e-9)) < 1e-6
+    assert_refused(["dip", path, "--start", 500e-9, "--stop", 700e-9], capsys, match="outside")
+
+
+def test_command_line_dip_between_two_nodes(tmp_path, capsys):
+    t, v = notch_record()
+    path = write_wrdata(tmp_path / "references.data", t, np.full_like(t, 1.8), v)
+    argv = ["dip", path, "--column", 1, "--minus", 2, "--start", 200e-9, "--stop", 400e-9]
+    assert figure(argv, capsys) == pytest.approx(2.0, abs=1e-6)

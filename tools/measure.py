@@ -70,6 +70,8 @@ def _check_record(t, v):
         raise MeasureError("time and value must be one-dimensional arrays of one length")
     if len(t) < MIN_ROWS:
         raise MeasureError(f"record too short ({len(t)} points)")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("a time or value is not finite")
     if np.any(np.diff(t) < 0):
         raise MeasureError("time is not monotonic")
     return t, v
@@ -78,6 +80,8 @@ def _check_record(t, v):
 def tone_amplitude(t, v, freq, t_start, n_periods, points_per_period=POINTS_PER_PERIOD):
     """Peak amplitude at freq over exactly n_periods periods from t_start."""
     t, v = _check_record(t, v)
+    if not all(math.isfinite(value) for value in (freq, t_start, n_periods)):
+        raise MeasureError("frequency, start and period count must be finite")
     if freq <= 0 or n_periods < 1 or int(n_periods) != n_periods:
         raise MeasureError("frequency must be positive and n_periods a whole number")
     if points_per_period < 64:
@@ -100,6 +104,8 @@ def tone_amplitude(t, v, freq, t_start, n_periods, points_per_period=POINTS_PER_
 def spectrum(t, v, t_start, t_stop, step):
     """Peak amplitude spectrum of one rectangular window; bins fall on multiples of 1/(t_stop - t_start)."""
     t, v = _check_record(t, v)
+    if not all(math.isfinite(value) for value in (t_start, t_stop, step)):
+        raise MeasureError("the window and the step must be finite")
     if step <= 0 or t_stop <= t_start:
         raise MeasureError("the window and the step must be positive")
     if t_start < t[0] or t_stop > t[-1] * (1 + 1e-12):
@@ -129,8 +135,8 @@ def deviation_pct(codes, levels):
         raise MeasureError(f"{len(codes)} levels are too few for a line fit")
     if len(np.unique(codes)) != len(codes):
         raise MeasureError("codes repeat")
-    if not np.all(np.isfinite(levels)):
-        raise MeasureError("a level is not finite")
+    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(levels))):
+        raise MeasureError("a code or level is not finite")
 
     slope, offset = np.polyfit(codes, levels, 1)
     deviation = levels - (slope * codes + offset)
@@ -148,6 +154,8 @@ def inl_pct(codes, levels):
 def _window(t, y, t_start, t_stop):
     t_start = t[0] if t_start is None else t_start
     t_stop = t[-1] if t_stop is None else t_stop
+    if not (math.isfinite(t_start) and math.isfinite(t_stop)):
+        raise MeasureError("window edges must be finite")
     if not t[0] <= t_start < t_stop <= t[-1]:
         raise MeasureError(f"window {t_start:.4g} s to {t_stop:.4g} s is outside the record")
     inside = (t > t_start) & (t < t_stop)
@@ -155,14 +163,23 @@ def _window(t, y, t_start, t_stop):
     return times, np.interp(times, t, y)
 
 
+def _mean(times, values):
+    area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
+    return float(area / (times[-1] - times[0]))
+
+
 def average_power(t, v, i, t_start=None, t_stop=None):
     """Time average of v * i, trapezoidal on the simulator's own grid."""
     t, v = _check_record(t, v)
     _, i = _check_record(t, i)
-    times, product = _window(t, v * i, t_start, t_stop)
-    span = times[-1] - times[0]
-    area = np.sum(0.5 * (product[1:] + product[:-1]) * np.diff(times))
-    return float(area / span)
+    return _mean(*_window(t, v * i, t_start, t_stop))
+
+
+def supply_dip(t, v, t_start, t_stop):
+    """Window mean less window minimum, on the simulator's own grid with interpolated end points."""
+    t, v = _check_record(t, v)
+    times, values = _window(t, v, t_start, t_stop)
+    return _mean(times, values) - float(np.min(values))
 
 
 def worst(values, larger_is_worse):
@@ -178,6 +195,8 @@ def _hann_spectrum(x):
     x = np.asarray(x, dtype=float)
     if x.ndim != 1 or len(x) < 64:
         raise MeasureError("a spectrum needs at least 64 samples")
+    if not np.all(np.isfinite(x)):
+        raise MeasureError("a sample is not finite")
     return np.abs(np.fft.rfft(x * np.hanning(len(x)))) ** 2
 
 
@@ -229,10 +248,12 @@ def _trace(table, column, minus):
         return table[:, index - 1]
 
     trace = pick(column)
-    return trace - pick(minus) if minus else trace
+    return trace if minus is None else trace - pick(minus)
 
 
 def _print_figure(name, value):
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite ({value})")
     print(f"{name} = {value:.6g}")
 
 
@@ -243,7 +264,7 @@ def main(argv=None):
     def add_trace(sub):
         sub.add_argument("file")
         sub.add_argument("--column", type=int, default=1, help="value column, from 1")
-        sub.add_argument("--minus", type=int, default=0, help="value column to subtract, from 1")
+        sub.add_argument("--minus", type=int, help="value column to subtract, from 1")
 
     tone = commands.add_parser("tone", help="tone amplitude in mV")
     add_trace(tone)
@@ -273,6 +294,12 @@ def main(argv=None):
     power.add_argument("--source-current", action="store_true",
                        help="currents are source branch currents (into the + node), so power is -v*i")
     power.add_argument("--name", default="power_mw")
+
+    dip = commands.add_parser("dip", help="deepest dip below the window mean in mV")
+    add_trace(dip)
+    dip.add_argument("--start", type=float, required=True)
+    dip.add_argument("--stop", type=float, required=True)
+    dip.add_argument("--name", default="dip_mv")
 
     args = parser.parse_args(argv)
     try:
@@ -304,6 +331,11 @@ def main(argv=None):
                 print(f"pair {pair // 2 + 1}: {1e3 * share:.6g} mW")
                 total += share
             _print_figure(args.name, 1e3 * total)
+        elif args.command == "dip":
+            t, table = read_wrdata(args.file)
+            trace = _trace(table, args.column, args.minus)
+            print(f"dip below the mean from {args.start:.6g} s to {args.stop:.6g} s")
+            _print_figure(args.name, 1e3 * supply_dip(t, trace, args.start, args.stop))
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -2,4 +2,8 @@
 
 The first complement chain used a transmission gate in place of a fourth inverter. The gate loaded its driver and added more delay than an inverter, so clkn lagged clkp by 24 to 108 ps over the four corners (`benches/clkbuf.sp`, schematic). A wider gate made it worse.
 
-Fix: the complement chain is three inverters with a higher taper (1, 4 and a 28/10 µm last stage) and the true chain's last stage is 21/10.5 µm. In `signoff sim` of `clkbuf` at each corner (schematic), the skew is 4 ps at tt, 6 ps at ff_cold and 7 ps at ss_hot, but 18 ps on the falling edge at ss_cold, against a 15 ps target. The residue at ss_cold comes from the odd and even number of stages, whose rising and falling edges weigh the pfet and nfet differently at that corner. Three attempts are recorded above (transmission gate, inverter taper, stronger cross-coupling), and the figure stays in `signoff/pending` until a matched-stage buffer is tried.
+The complement chain then became three inverters with a higher taper (1, 4 and a 27/10 µm last stage) against a 21/10.5 µm last stage in the true chain. With clkn loaded by 170 fF, the skew was 18 ps on the falling edge at ss_cold. That load was too high, because clkn drives only the latches and mode gates of the 12 taps (about 120 fF). With 120 fF, the same buffer gave 25 ps on the rising edge at ss_cold (`signoff sim` of `clkbuf`, schematic), where clkn fell early.
+
+The cause is the odd and even chain lengths, whose edges weigh the pfet and nfet differently at ss_cold, and the cross-coupled pairs made it worse by pulling each output towards the other chain's timing. Pairs of 6.5/3.2 µm gave 33 ps at ss_cold, 4/2 µm 25 ps, 2/1 µm 18 ps.
+
+Fix: the cross-coupled pairs on the outputs are 1/0.5 µm. The skew is 14.1 ps at ss_cold, 7.8 ps at tt, 12.7 ps at ss_hot and 5.8 ps at ff_cold, all under the 15 ps target (`signoff sim` of `clkbuf` at each corner, schematic, 120 fF on clkn).
