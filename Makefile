@@ -22,6 +22,19 @@ build/cal/cuasdac_cal_cosim: rtl/cuasdac_cal_cosim.sv rtl/cuasdac_cal.sv
 	mkdir -p build/cal
 	iverilog -g2012 -o $@ $^
 
+# Drawn core from its Magic script, for signoff/cuasdac_core.toml
+PDK_ROOT ?= /opt/pdk
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/cuasdac_core.gds
+
+build/layout/cuasdac_core.gds: layout/cuasdac_core.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > build/layout/magic.log 2>&1
+	@grep '^cuasdac_core:' build/layout/magic.log
+	test -s $@
+
 # Committed streams and coefficients must match their generators
 streams: setup
 	$(PYTHON) tools/streams.py --check
@@ -74,5 +87,5 @@ mismatch:
 	$(SIGNOFF) sim signoff/cuasdac.toml pair_draw --corner tt --samples 200 --out build/signoff/pair_draw
 
 # Each block's shortest bench at the crossed corners
-crossed: rtl
-	$(SIGNOFF) sim corners/crossed.toml clkbuf trim levels comp_decide core whole --out build/signoff/crossed
+crossed:
+	$(SIGNOFF) sim corners/crossed.toml clkbuf clkdiv trim levels comp_decide core --out build/signoff/crossed

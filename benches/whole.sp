@@ -1,6 +1,6 @@
 * cuasdac whole macro
 * Reset, calibration, then 16 flush and 64 symbols of a -4 dBFS stream in normal mode and 64
-* in mixing mode. The normal window follows cal_done by 16 symbols; mode rises at 850 ns.
+* in mixing mode. The normal window follows cal_done by 16 symbols; mode rises at 860 ns.
 
 .param vdd=1.8 vrefp=1.2 vrefn=0
 .include ../cells/cuasdac.spice
@@ -26,7 +26,7 @@ edin din_src 0 din_u 0 {vdd}
 rdin din_src din 1
 vrst rst_src 0 pwl(0 0 20n 0 20.1n {vdd})
 rrst rst_src rst_n 1
-vmode mode_src 0 pwl(0 0 850n 0 850.1n {vdd})
+vmode mode_src 0 pwl(0 0 860n 0 860.1n {vdd})
 rmode mode_src mode 1
 
 xdut clk din mode rst_n cal_done cal_fail trim0 trim1 trim2 trim3 trim4 trim5 outp outn vrefp vrefn
@@ -49,7 +49,7 @@ cfail cal_fail 0 5f
 + v(trim5) v(xdut.sce) v(xdut.xdatapath.q5) v(xdut.xdatapath.q6) v(xdut.xdatapath.g5a)
 + v(xdut.xcomparator.clock) v(xdut.xdatapath.rp) v(xdut.xdatapath.rn) v(vdd) v(vrp_src) v(vrn_src)
 + i(vvdd) i(vvrp) i(vvrn)
-.tran 50p 1023n
+.tran 50p 1033n
 .options klu
 
 .control
@@ -72,7 +72,7 @@ let search1_code = 0
 let search2_code = 0
 let final_code = 0
 let bit = 0
-while bit < 6
+while bit lt 6
   meas tran level1 find v(trim{$&bit}) at=$&first_at
   meas tran level2 find v(trim{$&bit}) at=$&second_at
   meas tran level3 find v(trim{$&bit}) at=$&final_at
@@ -96,12 +96,12 @@ meas tran sce_fall when v(xdut.sce)=$&half fall=1
 let edge = 1e-9 + period * (floor((sce_rise - 1e-9) / period) + 2)
 let pair_equal_edges = 0
 let pair_edges = 0
-while edge < sce_fall
+while edge lt sce_fall
   let bit5 = -10
   let bit6 = -10
   meas tran bit5 find v(xdut.xdatapath.q5) at=$&edge
   meas tran bit6 find v(xdut.xdatapath.q6) at=$&edge
-  let measures_failed = measures_failed + (bit5 < -5) + (bit6 < -5)
+  let measures_failed = measures_failed + (bit5 lt -5) + (bit6 lt -5)
   let pair_equal_edges = pair_equal_edges + ((bit5 gt half) eq (bit6 gt half))
   let pair_edges = pair_edges + 1
   let edge = edge + period
@@ -111,16 +111,16 @@ print pair_edges pair_equal_edges
 * time from the compared pattern at tap 5's driver to each strobe at the latch
 let strobe_count = 0
 let arrival_to_strobe_ns = 1e3
-while strobe_count < 12
+while strobe_count lt 12
   let strobe_count = strobe_count + 1
   let strobe_at = -1
   let arrival_at = -1
   meas tran strobe_at when v(xdut.xcomparator.clock)=$&half rise=$&strobe_count
   let search_from = strobe_at - 25e-9
   meas tran arrival_at when v(xdut.xdatapath.g5a)=$&half td=$&search_from cross=1
-  let measures_failed = measures_failed + (strobe_at < 0) + (arrival_at < 0)
+  let measures_failed = measures_failed + (strobe_at lt 0) + (arrival_at lt 0)
   let margin_ns = (strobe_at - arrival_at) * 1e9
-  if margin_ns < arrival_to_strobe_ns
+  if margin_ns lt arrival_to_strobe_ns
     let arrival_to_strobe_ns = margin_ns
   end
 end
@@ -129,10 +129,10 @@ print arrival_to_strobe_ns measures_failed
 * place the normal window 16 symbols after cal_done, on the symbol grid
 let first_symbol = 2.25e-9
 let normal_start = first_symbol + period * (ceil((done - first_symbol) / period) + 16)
-let mixing_start = first_symbol + period * 344
-let late = (normal_start + 64 * period) > 847.5e-9
+let mixing_start = first_symbol + period * 348
+let late = (normal_start + 64 * period) gt 857.5e-9
 echo "$&normal_start $&mixing_start $&late" > windows.txt
-if late > 0
+if late gt 0
   echo "error: calibration ended at $&done s, too late for a normal window before the mode change"
 end
 

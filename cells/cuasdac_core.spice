@@ -175,8 +175,8 @@ xtp trim0 trim1 trim2 trim3 trim4 trim5 g5a g5b outp vrefp vrefn vdd vss cuasdac
 xtn trim0 trim1 trim2 trim3 trim4 trim5 g5b g5a outn vrefp vrefn vdd vss cuasdac_trim_side
 
 * reference decoupling, stacked MIM above the array and drivers
-* About 0.4 nF holds the core's Vref+ within a few mV when all 64 units of a side switch at
+* About 0.37 nF holds the core's Vref+ within a few mV when all 64 units of a side switch at
 * once in mixing mode. The rails' own resistance is estimated at the level above.
-xcdec1 vrefp vrefn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56 ; 56 x 1.8 pF on metal 3 and 4
-xcdec2 vrefn vrefp sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=56 ; 56 x 1.8 pF on metal 4 and 5, stacked on the first
+xcdec1 vrefp vrefn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=102 ; 102 x 1.82 pF on metal 3 and 4, 17 columns by 6 rows
+xcdec2 vrefn vrefp sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=102 ; 102 x 1.82 pF on metal 4 and 5, stacked on the first
 .ends cuasdac_core

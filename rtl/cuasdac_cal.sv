@@ -52,7 +52,8 @@ module cuasdac_cal (
     logic [5:0] mean;
     logic       railed;
 
-    logic [5:0] trim_next;
+    logic [5:0] trial, trim_next;
+    logic       done, failed;
     logic       sce_next, pat_next, strobe_next, cmp_en_next, done_next, fail_next;
 
     // Synchronise reset release
@@ -87,12 +88,12 @@ module cuasdac_cal (
         mask_b_next     = mask_b;
         window_next     = 1'b0;
         strobe_next     = 1'b0;
-        trim_next       = trim;
+        trim_next       = trial;
         sce_next        = sce;
         pat_next        = pat;
         cmp_en_next     = cmp_en;
-        done_next       = cal_done;
-        fail_next       = cal_fail;
+        done_next       = done;
+        fail_next       = failed;
 
         // Register the decision strobed on the last edge
         // cmp is taken straight from the comparator because its latch
@@ -179,13 +180,13 @@ module cuasdac_cal (
             mask_a     <= FIRST_BIT;
             mask_b     <= FIRST_BIT;
             window     <= 1'b0;
-            trim       <= TRIM_RESET;
+            trial      <= TRIM_RESET;
             sce        <= 1'b0;
             pat        <= PATTERN_A;
             strobe     <= 1'b0;
             cmp_en     <= 1'b0;
-            cal_done   <= 1'b0;
-            cal_fail   <= 1'b0;
+            done       <= 1'b0;
+            failed     <= 1'b0;
         end else begin
             state      <= state_next;
             search     <= search_next;
@@ -194,13 +195,29 @@ module cuasdac_cal (
             mask_a     <= mask_a_next;
             mask_b     <= mask_b_next;
             window     <= window_next;
-            trim       <= trim_next;
+            trial      <= trim_next;
             sce        <= sce_next;
             pat        <= pat_next;
             strobe     <= strobe_next;
             cmp_en     <= cmp_en_next;
-            cal_done   <= done_next;
-            cal_fail   <= fail_next;
+            done       <= done_next;
+            failed     <= fail_next;
+        end
+    end
+
+    // Launch the trim half a cycle after the strobe
+    // A trim launched on the strobe edge reaches the comparator input while its
+    // latch is still deciding, so the pins follow the register on the next
+    // falling edge, with sample. cal_done and cal_fail rise with the final code.
+    always_ff @(negedge clk_cal or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            trim     <= TRIM_RESET;
+            cal_done <= 1'b0;
+            cal_fail <= 1'b0;
+        end else begin
+            trim     <= trial;
+            cal_done <= done;
+            cal_fail <= failed;
         end
     end
 

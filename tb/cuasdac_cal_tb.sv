@@ -11,6 +11,7 @@ module cuasdac_cal_tb;
     localparam real TRIM_DELAY      = 1.0;
     localparam real STROBE_DELAY    = 0.5;
     localparam real COMPARATOR_TIME = 8.0;
+    localparam real EDGE_CHECK      = 0.1;
     localparam int  LOAD_CYCLE      = 3;
     localparam int  FIRST_STROBE    = 6;
     localparam int  REPORT_A_CYCLE  = 29;
@@ -59,9 +60,14 @@ module cuasdac_cal_tb;
     end
 
     // Count clk_cal edges since the reset release
-    int edges = 0;
+    // A falling edge takes the number of the rising edge before it, so the
+    // trim, cal_done and cal_fail flops switch on edges numbered n + 0.5.
+    int  edges     = 0;
+    real last_fall = -1.0;
 
     always @(posedge clk_cal) edges++;
+
+    always @(negedge clk_cal) last_fall = $realtime;
 
     // Analog side
     // Mismatch and offset are in trim codes. A positive mismatch makes tap 5
@@ -72,7 +78,8 @@ module cuasdac_cal_tb;
     logic retimed, loaded, loaded_valid;
     logic applied, applied_valid = 1'b0;
     logic [5:0] trim_applied;
-    real  level_moved = 0.0;
+    real  level_moved   = 0.0;
+    real  pattern_moved = 0.0;
 
     function automatic real level(input logic pattern_a, input logic [5:0] code);
         real imbalance;
@@ -98,16 +105,56 @@ module cuasdac_cal_tb;
 
     always @(applied or applied_valid or trim_applied) level_moved = $realtime;
 
+    always @(applied or applied_valid) pattern_moved = $realtime;
+
     // Comparator and its checks
     real        held;
     logic       held_pattern, held_valid;
     logic [5:0] held_trim;
     int         strobes;
     int         reference [2];
-    real        pat_launch, sample_rise, strobe_rise;
-    real        launch_margin, arrival_margin;
+    real        pat_launch, sample_rise, strobe_rise, trim_change;
+    real        launch_margin, arrival_margin, settle_margin, latch_margin;
 
     always @(pat) pat_launch = $realtime;
+
+    // Move the trim only on a falling edge, never with the strobe
+    // The strobe block repeats the strobe check, because the two blocks wake
+    // in either order when they share an edge.
+    always @(trim) if (rst_n === 1'b1) begin
+        trim_change = $realtime;
+        if (trim_change == strobe_rise)
+            fail("trim moved on the strobe's edge");
+        else if (trim_change != last_fall)
+            fail($sformatf("trim moved to %0d off a falling clk_cal edge", trim));
+        if (strobe === 1'b1 && trim_change > strobe_rise) begin
+            if (trim_change - strobe_rise < COMPARATOR_TIME)
+                fail($sformatf("trim moved %0.3f ns after the strobe, before the latch resolved",
+                               trim_change - strobe_rise));
+            if (trim_change - strobe_rise < latch_margin) latch_margin = trim_change - strobe_rise;
+        end
+    end
+
+    // Tie each trim move to sample during the search and to the report after it
+    // The check waits EDGE_CHECK after the falling edge, so it sees sample and
+    // trim whichever of them updated first.
+    always @(negedge clk_cal) if (rst_n === 1'b1) begin
+        #(EDGE_CHECK);
+        if (trim_change == last_fall) begin
+            if (strobes < DECISIONS) begin
+                if (sample_rise != last_fall)
+                    fail($sformatf("trim moved to %0d without sample", trim));
+            end else if (edges != REPORT_A_CYCLE && edges != REPORT_B_CYCLE
+                         && edges != CAL_CYCLES) begin
+                fail($sformatf("trim moved to %0d after clk_cal edge %0d", trim, edges));
+            end
+        end
+    end
+
+    // Move cal_done and cal_fail only on a falling edge
+    always @(cal_done or cal_fail) if (rst_n === 1'b1) begin
+        if ($realtime != last_fall) fail("cal_done or cal_fail moved off a falling clk_cal edge");
+    end
 
     // Check the sample window against the decision schedule
     always @(posedge sample) if (rst_n === 1'b1) begin
@@ -120,10 +167,16 @@ module cuasdac_cal_tb;
     end
 
     // Hold the level when sampling ends
+    // The trial code arrives with sample and reaches the ladder TRIM_DELAY
+    // later, so only the pattern must stay still for the whole window.
     always @(negedge sample) if (rst_n === 1'b1) begin
         if ($realtime - sample_rise != SAMPLE_WIDTH)
             fail($sformatf("sample high for %0.3f ns", $realtime - sample_rise));
-        if (level_moved > sample_rise) fail("level moved while sampling");
+        if (pattern_moved > sample_rise) fail("pattern moved while sampling");
+        if (level_moved > sample_rise + TRIM_DELAY)
+            fail($sformatf("level moved %0.3f ns into the sample", level_moved - sample_rise));
+        if (trim_applied !== trim) fail("trim not settled at the hold");
+        if ($realtime - level_moved < settle_margin) settle_margin = $realtime - level_moved;
         held         = level(applied, trim_applied);
         held_pattern = applied;
         held_valid   = applied_valid;
@@ -159,6 +212,10 @@ module cuasdac_cal_tb;
         if (held_trim !== trial)
             fail($sformatf("trial code %0d instead of %0d", held_trim, trial));
         if (trim_applied !== held_trim) fail("trim moved between the sample and the strobe");
+        if (trim_change == strobe_rise)
+            fail("trim moved on the strobe's edge");
+        else if (trim_change > sample_rise)
+            fail($sformatf("trim moved %0.3f ns after sample rose", trim_change - sample_rise));
 
         if (strobe_rise - pat_launch < MIN_LAUNCH)
             fail($sformatf("compared pattern launched %0.3f ns before the strobe",
@@ -227,8 +284,11 @@ module cuasdac_cal_tb;
         reference      = '{0, 0};
         sample_rise    = -1.0;
         strobe_rise    = -1.0;
+        trim_change    = -1.0;
         launch_margin  = 1.0e9;
         arrival_margin = 1.0e9;
+        settle_margin  = 1.0e9;
+        latch_margin   = 1.0e9;
         edges          = 0;
         rst_n          = 1'b1;
     endtask
@@ -243,6 +303,8 @@ module cuasdac_cal_tb;
         int   expected_a, expected_b, expected_final;
         logic expected_fail;
         int   code_a, code_b;
+        int   shown [4];
+        logic falling, comparator_on;
         real  released, ideal;
 
         mismatch = case_mismatch;
@@ -259,34 +321,46 @@ module cuasdac_cal_tb;
         mode = 1'b1;
         apply_reset();
         released = $realtime;
-        code_a   = -1;
-        code_b   = -1;
+        shown    = '{-1, -1, -1, -1};
+        falling  = 1'b0;
 
+        // Check the outputs after every clk_cal edge
+        // sce and cmp_en fall on edge CAL_CYCLES, half a cycle ahead of cal_done.
         while (cal_done !== 1'b1 && edges < MAX_CYCLES) begin
-            @(posedge clk_cal);
+            @(clk_cal);
             #1.0;
+            falling = clk_cal === 1'b0;
             check_known();
             if (cal_done !== 1'b1) begin
+                comparator_on = edges >= LOAD_CYCLE && edges < CAL_CYCLES;
                 if (mix !== 1'b0) fail("mix high before cal_done");
                 if (cal_fail !== 1'b0) fail("cal_fail high before cal_done");
-                if (edges < LOAD_CYCLE && (sce !== 1'b0 || cmp_en !== 1'b0))
-                    fail("comparator or pattern on before the load phase");
-                if (edges >= LOAD_CYCLE && (sce !== 1'b1 || cmp_en !== 1'b1))
+                if (!comparator_on && (sce !== 1'b0 || cmp_en !== 1'b0))
+                    fail("comparator or pattern on outside the calibration");
+                if (comparator_on && (sce !== 1'b1 || cmp_en !== 1'b1))
                     fail("comparator or pattern off during the calibration");
+                shown = '{shown[1], shown[2], shown[3], int'(trim)};
             end
-            if (edges == REPORT_A_CYCLE) code_a = int'(trim);
-            if (edges == REPORT_B_CYCLE) code_b = int'(trim);
         end
 
-        $display("  cal_done at clk_cal edge %0d, %0.1f ns after rst_n release",
-                 edges, $realtime - 1.0 - released);
+        // Read both codes back from cal_done, a whole cycle each
+        code_a = shown[0];
+        code_b = shown[2];
+        if (shown[1] != code_a) fail($sformatf("code A shown as %0d then %0d", shown[0], shown[1]));
+        if (shown[3] != code_b) fail($sformatf("code B shown as %0d then %0d", shown[2], shown[3]));
+
+        $display("  cal_done at clk_cal edge %0.1f, %0.1f ns after rst_n release",
+                 real'(edges) + (falling ? 0.5 : 0.0), $realtime - 1.0 - released);
         $display("  compared pattern launched %0.1f ns and applied %0.1f ns before each strobe",
                  launch_margin, arrival_margin);
+        $display("  trim settled %0.1f ns before each hold and moved %0.1f ns after each strobe",
+                 settle_margin, latch_margin);
         $display("  search codes %0d and %0d, final trim %0d, cal_fail %b (expected %0d %0d %0d %b, ideal %0.2f)",
                  code_a, code_b, trim, cal_fail, expected_a, expected_b, expected_final,
                  expected_fail, ideal);
 
-        if (edges != CAL_CYCLES) fail($sformatf("cal_done after %0d cycles", edges));
+        if (edges != CAL_CYCLES || !falling)
+            fail($sformatf("cal_done after clk_cal edge %0d%s", edges, falling ? ".5" : ""));
         if (strobes != DECISIONS) fail($sformatf("%0d strobes", strobes));
         if (reference[0] != expected_a || reference[1] != expected_b)
             fail($sformatf("bench decisions give codes %0d and %0d", reference[0], reference[1]));

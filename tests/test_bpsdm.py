@@ -107,7 +107,7 @@ def test_stream_files_hold_their_bits():
     core = streams.read_bits(streams.CASES / "tone_m4dbfs_core.bits")
     impulse = streams.read_bits(streams.CASES / "impulse_pair.bits")
     twice = streams.read_bits(streams.CASES / "impulse_calibrate.bits")
-    assert len(whole) == 410 and len(core) == 144
+    assert len(whole) == 414 and len(core) == 144
     assert whole[:144] == core
     assert impulse == [0] * 12 + [1] + [0] * 11
     assert [n for n, bit in enumerate(twice) if bit] == [12, 280] and len(twice) == 300

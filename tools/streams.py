@@ -51,7 +51,7 @@ def tone_description(symbols):
 # Records of the circuit benches, all cut from one modulator run so that
 # every tone stream is a prefix of the longest.
 STREAMS = {
-    "tone_m4dbfs_whole": (lambda: tone_bits(410), tone_description(410)),
+    "tone_m4dbfs_whole": (lambda: tone_bits(414), tone_description(414)),
     "tone_m4dbfs_core": (lambda: tone_bits(144), tone_description(144)),
     "tone_m4dbfs_agreement": (lambda: tone_bits(80), tone_description(80)),
     "impulse_pair": (impulse_bits, "impulse, no seed, 24 symbols, a one at symbol 12"),

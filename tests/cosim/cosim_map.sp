@@ -136,9 +136,11 @@ repeat 2
     repeat 2
 
       * Build the expected outputs of cycle n
-      * Decision d launches its trial at the start of cycle 4 + 2d, samples
-      * in the second half, applies the compared pattern at cycle 5 + 2d and
-      * is strobed through cycle 6 + 2d.
+      * Decision d registers its trial at the start of cycle 4 + 2d, puts it
+      * on trim and samples in the second half, applies the compared pattern
+      * at cycle 5 + 2d and is strobed through cycle 6 + 2d. The trim,
+      * cal_done and cal_fail pins follow their registers on the falling
+      * edge, so they are looked up half a cycle late (cycle m).
       let e_trim = 32
       let e_sce = 0
       let e_pat = 1
@@ -148,13 +150,17 @@ repeat 2
       let e_cal_done = 0
       let e_mix = 0
       let e_cal_fail = 0
+      let m = n - 1 + phase
       if n ge 3 & n le 30
         let e_sce = 1
         let e_cmp_en = 1
       end
+      if m ge 4 & m le 27
+        let d = floor((m - 4) / 2)
+        let e_trim = trials[d]
+      end
       if n ge 4 & n le 27
         let d = floor((n - 4) / 2)
-        let e_trim = trials[d]
         if n eq 4 + 2 * d
           let e_sample = phase
         end
@@ -166,19 +172,18 @@ repeat 2
       if n ge 6 & n le 28
         let e_strobe = n eq 2 * floor(n / 2)
       end
-      if n eq 28
+      if m eq 28
         let e_trim = trials[11]
       end
-      if n eq 29
+      if m eq 29
         let e_trim = results[0]
       end
-      if n eq 30
+      if m eq 30
         let e_trim = results[1]
       end
       let sample_time = start + 20 * (n - 1) + 7 + 10 * phase
-      if n ge 31
+      if m ge 31
         let e_trim = results[2]
-        let e_cmp_en = 0
         let e_cal_done = 1
         let e_cal_fail = results[3]
         let e_mix = (sample_time lt 700) | (sample_time gt 745)
