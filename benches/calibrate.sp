@@ -24,7 +24,7 @@ vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p 1.15n 2.5n)
 rclk clk_src clk 1
 edin din_src 0 din_u 0 {vdd}
 rdin din_src din 1
-vrst rst_src 0 pwl(0 0 40n 0 40.1n {vdd})
+vrst rst_src 0 pwl(0 0 20n 0 20.1n {vdd})
 rrst rst_src rst_n 1
 vmode mode_src 0 0
 rmode mode_src mode 1
@@ -46,7 +46,7 @@ cdone cal_done 0 5f
 cfail cal_fail 0 5f
 
 .save v(outp) v(outn) v(cal_done) v(cal_fail) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-.tran 50p 725n
+.tran 50p 687.5n
 .options klu
 
 .control
@@ -56,13 +56,14 @@ let half = @vvdd[dc] / 2
 let differential = v(outp) - v(outn)
 
 * Average the last nanosecond of each symbol, before the next edge
-* The one enters at symbol 12 and reaches tap k in 34.75 ns + k * 2.5 ns, and again 670 ns later.
+* The one enters at symbol 12 and reaches tap k in 34.75 ns + k * 2.5 ns, and again 635 ns later,
+* when the pattern has left the delay line after cal_done.
 meas tran zero_before avg differential from=33.45n to=34.45n
 meas tran tap5_before avg differential from=48.45n to=49.45n
 meas tran tap6_before avg differential from=50.95n to=51.95n
-meas tran zero_after avg differential from=703.45n to=704.45n
-meas tran tap5_after avg differential from=718.45n to=719.45n
-meas tran tap6_after avg differential from=720.95n to=721.95n
+meas tran zero_after avg differential from=668.45n to=669.45n
+meas tran tap5_after avg differential from=683.45n to=684.45n
+meas tran tap6_after avg differential from=685.95n to=686.95n
 let pre_trim_mismatch_pct = 100 * (tap5_before - tap6_before) / (tap5_before - zero_before)
 let signed_mismatch_pct = 100 * (tap5_after - tap6_after) / (tap5_after - zero_after)
 let pair_mismatch_pct = abs(signed_mismatch_pct)
@@ -70,6 +71,9 @@ print pre_trim_mismatch_pct signed_mismatch_pct pair_mismatch_pct
 
 * Read both search codes from their report cycles, and the final code
 meas tran done when v(cal_done)=$&half rise=1
+if done gt 650e-9
+  echo "error: cal_done at $&done s leaves the delay line unflushed at the second one"
+end
 let first_at = done - 30e-9
 let second_at = done - 10e-9
 let final_at = done + 20e-9

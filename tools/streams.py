@@ -55,8 +55,8 @@ STREAMS = {
     "tone_m4dbfs_core": (lambda: tone_bits(144), tone_description(144)),
     "tone_m4dbfs_agreement": (lambda: tone_bits(80), tone_description(80)),
     "impulse_pair": (impulse_bits, "impulse, no seed, 24 symbols, a one at symbol 12"),
-    "impulse_calibrate": (lambda: impulse_bits(300, (12, 280)),
-                          "impulse, no seed, 300 symbols, ones at symbols 12 and 280"),
+    "impulse_calibrate": (lambda: impulse_bits(276, (12, 266)),
+                          "impulse, no seed, 276 symbols, ones at symbols 12 and 266"),
 }
 
 
