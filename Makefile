@@ -6,10 +6,10 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 WHOLE_RUN := build/signoff/cuasdac.sim.whole/spec/whole/tt
 
-.PHONY: all setup rtl streams coefficients demo test pytest logic cosim signoff clean \
+.PHONY: all setup rtl layout extracted streams coefficients demo test pytest logic cosim signoff clean \
 	comparator trim-sweep mismatch crossed
 
-all: rtl streams coefficients
+all: rtl layout extracted streams coefficients
 
 # Python packages that the tools and tests import
 setup:
@@ -35,6 +35,13 @@ build/layout/cuasdac_core.gds: layout/cuasdac_core.tcl
 	@grep '^cuasdac_core:' build/layout/magic.log
 	test -s $@
 
+# Core netlist for the benches: Magic's extraction with each transistor's fingers merged
+extracted: build/extracted/cuasdac_core_merged.spice
+
+build/extracted/cuasdac_core_merged.spice: build/layout/cuasdac_core.gds tools/merge_fingers.py
+	$(SIGNOFF) extract signoff/cuasdac_core.toml -D core_netlist= --to build/extracted/magic cuasdac_core
+	$(PYTHON) tools/merge_fingers.py build/extracted/magic/cuasdac_core.spice $@
+
 # Committed streams and coefficients must match their generators
 streams: setup
 	$(PYTHON) tools/streams.py --check
@@ -43,7 +50,7 @@ coefficients: setup
 	$(PYTHON) tools/coefficients.py
 
 # Whole macro at tt: calibration time, carrier and its spectrum
-demo: setup rtl
+demo: setup rtl extracted
 	$(SIGNOFF) sim signoff/cuasdac.toml whole --corner tt
 	$(PYTHON) tools/plot_spectrum.py $(WHOLE_RUN) build/whole_spectrum.png
 
@@ -62,7 +69,7 @@ logic:
 cosim:
 	sh tests/cosim/run.sh
 
-signoff: rtl
+signoff: rtl extracted
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 clean:
@@ -79,13 +86,13 @@ comparator:
 	    --out build/signoff/comp_offset
 
 # Trim ladder over all 64 codes
-trim-sweep:
+trim-sweep: extracted
 	$(SIGNOFF) sim signoff/cuasdac.toml trim_sweep --corner $(CORNERS) --out build/signoff/trim_sweep
 
 # Centre pair before trim over 200 mismatch samples
-mismatch:
+mismatch: extracted
 	$(SIGNOFF) sim signoff/cuasdac.toml pair_draw --corner tt --samples 200 --out build/signoff/pair_draw
 
 # Each block's shortest bench at the crossed corners
-crossed:
+crossed: rtl extracted
 	$(SIGNOFF) sim corners/crossed.toml clkbuf clkdiv trim levels comp_decide core --out build/signoff/crossed

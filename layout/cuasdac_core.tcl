@@ -1,0 +1,659 @@
+# cuasdac_core layout
+
+drc off
+snap internal
+set out build/layout
+file mkdir $out
+
+# Geometry helpers in um; mirror reflects about the core's centre line
+set width 602.0
+set top 205.2
+set mirror 0
+set origin 0.0
+set dir 1
+set cuts {}
+
+proc grid {value} { return [format %.3f [expr {round($value * 200.0) / 200.0}]] }
+
+proc mx {x} {
+    global mirror width
+    if {$mirror} { return [expr {$width - $x}] }
+    return $x
+}
+
+proc span {x1 x2} {
+    set a [mx $x1]
+    set b [mx $x2]
+    if {$a > $b} { return [list $b $a] }
+    return [list $a $b]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    lassign [span $x1 $x2] a b
+    box values [grid $a]um [grid $y1]um [grid $b]um [grid $y2]um
+    paint $layer
+}
+
+# Contacts go in last, so that no later metal paints over them
+proc cut {layer x1 y1 x2 y2} {
+    global cuts
+    lassign [span $x1 $x2] a b
+    lappend cuts [list $layer $a $y1 $b $y2]
+}
+
+proc place {cell x y {flip 0}} {
+    global mirror
+    box values 0 0 0 0
+    set turn [expr {$flip != $mirror ? "h" : "0"}]
+    getcell $cell $turn child 0 0 parent [grid [mx $x]]um [grid $y]um
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    lassign [span $x1 $x2] a b
+    box values [grid $a]um [grid $y1]um [grid $b]um [grid $y2]um
+    label $name FreeSans 0.3um 0 0 0 c $layer
+}
+
+# Local frame of one driver or bit cell: x grows by dir from origin
+proc lx {x} { global origin dir; return [expr {$origin + $dir * $x}] }
+proc lrect {layer x1 y1 x2 y2} { rect $layer [lx $x1] $y1 [lx $x2] $y2 }
+proc lcut {layer x1 y1 x2 y2} { cut $layer [lx $x1] $y1 [lx $x2] $y2 }
+proc lplace {cell x y} { global dir; place $cell [lx $x] $y [expr {$dir < 0}] }
+proc labs {x} { return [mx [lx $x]] }
+
+# Tap strip: diffusion, contacts, local interconnect and metal 1
+proc tapstrip {diffusion contact x1 y1 x2 y2} {
+    rect $diffusion $x1 $y1 $x2 $y2
+    rect locali $x1 $y1 $x2 $y2
+    rect metal1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    if {abs($x2 - $x1) > abs($y2 - $y1)} { lassign {0.06 0.12} ix iy } else { lassign {0.12 0.06} ix iy }
+    cut $contact [expr {$x1 + $ix}] [expr {$y1 + $iy}] [expr {$x2 - $ix}] [expr {$y2 - $iy}]
+    cut mcon [expr {$x1 + $ix}] [expr {$y1 + $iy}] [expr {$x2 - $ix}] [expr {$y2 - $iy}]
+}
+
+# Heights: bus lines, reference rail, driver band, channel, resistor rows, output lanes
+set busnames {vdd trim0 trim1 trim2 trim3 trim4 trim5 g5a g5b g6a g6b}
+foreach name $busnames { set bus($name) [expr {0.5 + 0.6 * [lsearch $busnames $name]}] }
+set ynfet 15.8
+set ypfet 32.3
+set y_low 81.5
+set y_act 113.91
+set y_up 157.1
+set lane(trim) {130.1 130.9}
+set lane(outn) {131.4 135.8}
+set lane(outp) {136.3 140.7}
+
+# Unit columns
+set pitch 3.33
+set first 7.96
+set columns 176
+proc ux {i} { global first pitch; return [expr {$first + $pitch * ($i + 0.5)}] }
+proc boundary {m} { global first pitch; return [expr {$first + $pitch * $m}] }
+
+# Channel row of each net under the array
+proc row {net} {
+    switch -regexp -- $net {
+        {^d5a$} { return {59.675 64.4} }
+        {^d6a$} { return {54.65 59.375} }
+        {^d6b$} { return {49.625 54.35} }
+        {^d5b$} { return {44.6 49.325} }
+        {^d[0-9]+a$} { return {54.6 64.4} }
+        {^d[0-9]+b$} { return {44.6 54.3} }
+        {_n[024]$} { return {58.0 64.4} }
+        {_d[0-5]$} { return {51.3 57.7} }
+        {_rn$} { return {44.6 51.0} }
+    }
+    return {}
+}
+
+proc lanename {net} {
+    if {$net eq "outp" || $net eq "outn"} { return $net }
+    if {[regexp {_n[135]$} $net]} { return trim }
+    return {}
+}
+
+puts "cuasdac_core: device cells"
+set unit [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_2p85 l 26.85 guard 0]
+# The lower MIM's top contact is narrowed, so that the upper MIM covers it whole
+set cap1 [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 30 l 30 ccov 80]
+set cap2 [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_2 w 30 l 30]
+proc pcell {fingers} {
+    return [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 14 l 0.15 nf $fingers guard 0]
+}
+proc ncell {fingers} {
+    return [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 6 l 0.15 nf $fingers guard 0]
+}
+proc logiccell {type w contact} {
+    set other [expr {$contact eq "topc" ? "botc" : "topc"}]
+    return [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8 w $w l 0.15 nf 1 guard 0 $contact 1 $other 0]
+}
+
+cellname create cuasdac_core
+load cuasdac_core
+
+# Tap weights and signs; negative taps swap their outputs
+set weights {1 2 5 6 9 9 9 9 6 5 2 1}
+set signs {- + + - - + + - - + + -}
+proc output {tap side} {
+    global signs
+    set positive [expr {[lindex $signs $tap] eq "+"}]
+    if {$positive == ($side eq "a")} { return outp }
+    return outn
+}
+
+# Unit table, column: {bottom net} {top net}
+set net(0) {vss vss}
+set net(175) {vss vss}
+
+# Taps k and 11-k mirrored about the centre, so a gradient moves both alike;
+# the two sides of a tap alternate, so its P and N units are alike
+set column 1
+foreach tap {0 1 2 3 4} {
+    set count [expr {2 * [lindex $weights $tap]}]
+    set partner [expr {11 - $tap}]
+    for {set j 0} {$j < $count} {incr j} {
+        set side [expr {$j % 2 ? "b" : "a"}]
+        set i [expr {$column + $j}]
+        set net($i) [list d$tap$side [output $tap $side]]
+        set net([expr {175 - $i}]) [list d$partner$side [output $partner $side]]
+    }
+    set group($tap) [list $column [expr {$column + $count - 1}]]
+    incr column $count
+}
+
+# Taps 5 and 6 interleaved about the centre for the trimmed pair; the right half swaps them
+set i 70
+foreach code {5a 6b 5a 6b 5a 6a 5b 6a 5b 6a 5b 6a 5b 6a 5b 6b 5a 6b} {
+    set tap [string index $code 0]
+    set side [string index $code 1]
+    set swapped [expr {11 - $tap}]
+    set net($i) [list d$tap$side [output $tap $side]]
+    set net([expr {175 - $i}]) [list d$swapped$side [output $swapped $side]]
+    incr i
+}
+
+# Trim ladders beside tap 5, whose weight they trim; {bottom top} from the outer end
+set ladder {
+    {rn t0} {n0 t0} {d0 l0} {n0 l0} {n0 n1} {l1 d1} {l1 n1} {n2 n1}
+    {d2 l2} {n2 l2} {n2 n3} {l3 d3} {l3 n3} {n4 n3} {d4 l4} {n4 l4}
+    {n4 n5} {l5 d5} {l5 n5} {o1 n5} {o1 o2} {o3 o2} {o3 out}
+}
+set i 47
+foreach pair $ladder {
+    lassign $pair bottom up
+    set net($i) [list tp_$bottom [expr {$up eq "out" ? "outp" : "tp_$up"}]]
+    set net([expr {175 - $i}]) [list tn_$bottom [expr {$up eq "out" ? "outn" : "tn_$up"}]]
+    incr i
+}
+
+puts "cuasdac_core: resistor array"
+
+# Dummy rows above and below, so every active unit has like neighbours
+for {set i 0} {$i < $columns} {incr i} {
+    foreach y [list $y_low $y_act $y_up] { place $unit [ux $i] $y }
+}
+
+# Dummies shorted to vss at both ends
+foreach y [list $y_low $y_up] {
+    rect metal1 6.95 [expr {$y - 15.445}] 595.05 [expr {$y - 13.4}]
+    rect metal1 6.95 [expr {$y + 13.4}] 595.05 [expr {$y + 15.445}]
+}
+foreach y [list [expr {$y_act - 15.445}] [expr {$y_act + 13.4}]] {
+    rect metal1 6.95 $y [expr {[ux 0] + 1.0}] [expr {$y + 2.045}]
+    rect metal1 [expr {[ux 175] - 1.0}] $y 595.05 [expr {$y + 2.045}]
+}
+
+# Guard ring around the array, tied down to the substrate strip
+tapstrip psd psc 7.0 64.95 595.0 65.45
+tapstrip psd psc 7.0 173.1 595.0 173.6
+tapstrip psd psc 7.0 64.95 7.5 173.6
+tapstrip psd psc 594.5 64.95 595.0 173.6
+rect metal1 6.95 11.15 7.55 65.0
+rect metal1 594.45 11.15 595.05 65.0
+
+# Drop from a unit's lower head to its channel row
+proc drop {name x} {
+    global y_act reach
+    lassign [row $name] y1 y2
+    cut via1 [expr {$x - 0.3}] [expr {$y_act - 15.25}] [expr {$x + 0.3}] [expr {$y_act - 13.6}]
+    rect metal2 [expr {$x - 0.3}] [expr {$y1 + 0.2}] [expr {$x + 0.3}] [expr {$y_act - 13.6}]
+    cut via1 [expr {$x - 0.3}] [expr {$y1 + 0.2}] [expr {$x + 0.3}] [expr {$y2 - 0.2}]
+    lappend reach($name) $x
+}
+
+# Rise from a unit's upper head to its output lane
+proc rise {name x} {
+    global y_act lane lanereach
+    set which [lanename $name]
+    lassign $lane($which) y1 y2
+    cut via1 [expr {$x - 0.3}] [expr {$y_act + 13.6}] [expr {$x + 0.3}] [expr {$y_act + 15.25}]
+    rect metal2 [expr {$x - 0.3}] [expr {$y_act + 13.6}] [expr {$x + 0.3}] [expr {$y2 - 0.2}]
+    cut via1 [expr {$x - 0.3}] [expr {$y1 + 0.2}] [expr {$x + 0.3}] [expr {$y2 - 0.2}]
+    lappend lanereach($which,$name) $x
+}
+
+# Upper-head trim taps run down between columns, on the centre side, to the channel
+proc through {name x} {
+    global y_act reach width
+    set xb [expr {$x < $width / 2 ? $x + 1.665 : $x - 1.665}]
+    lassign [row $name] y1 y2
+    cut via1 [expr {$x - 0.3}] [expr {$y_act + 13.6}] [expr {$x + 0.3}] [expr {$y_act + 15.25}]
+    rect metal2 [expr {min($x, $xb) - 0.3}] [expr {$y_act + 13.7}] [expr {max($x, $xb) + 0.3}] [expr {$y_act + 14.3}]
+    rect metal2 [expr {$xb - 0.2}] [expr {$y1 + 0.2}] [expr {$xb + 0.2}] [expr {$y_act + 14.3}]
+    cut via1 [expr {$xb - 0.2}] [expr {$y1 + 0.2}] [expr {$xb + 0.2}] [expr {$y2 - 0.2}]
+    lappend reach($name) $xb
+}
+
+# Head wiring of every active unit
+for {set i 1} {$i < 175} {incr i} {
+    set x [ux $i]
+    lassign $net($i) low high
+    if {[row $low] ne ""} { drop $low $x }
+    if {[lanename $high] ne ""} {
+        rise $high $x
+    } elseif {[regexp {_d[135]$} $high]} {
+        through $high $x
+    }
+    lassign $net([expr {$i + 1}]) nextlow nexthigh
+    if {$low eq $nextlow && [regexp {^t[pn]_} $low]} {
+        rect metal1 [expr {$x - 1.0}] [expr {$y_act - 15.445}] [expr {$x + $pitch + 1.0}] [expr {$y_act - 13.4}]
+    }
+    if {$high eq $nexthigh && [regexp {^t[pn]_} $high]} {
+        rect metal1 [expr {$x - 1.0}] [expr {$y_act + 13.4}] [expr {$x + $pitch + 1.0}] [expr {$y_act + 15.445}]
+    }
+}
+
+
+puts "cuasdac_core: drivers"
+
+proc half {fingers} { return [expr {$fingers == 1 ? 0.365 : $fingers * 0.24 + 0.145}] }
+proc footprint {fingers} { return [expr {1.7 + 2 * [half $fingers]}] }
+proc lmin {list} { return [tcl::mathfunc::min {*}$list] }
+proc lmax {list} { return [tcl::mathfunc::max {*}$list] }
+
+# Source and drain stripes, drain first
+proc stripes {xc fingers} {
+    if {$fingers == 1} { return [list [expr {$xc - 0.22}] [expr {$xc + 0.22}]] }
+    set list {}
+    for {set j 0} {$j <= $fingers} {incr j} { lappend list [expr {$xc + ($j - $fingers / 2.0) * 0.48}] }
+    return $list
+}
+
+# Gate contacts alternate between the two ends of the fingers
+proc pads {xc fingers end} {
+    if {$fingers == 1} { return [list $xc] }
+    set list {}
+    for {set f 1} {$f <= $fingers} {incr f} {
+        if {($f % 2 == 1) == ($end eq "bottom")} { lappend list [expr {$xc + ($f - 0.5 - $fingers / 2.0) * 0.48}] }
+    }
+    return $list
+}
+
+# Driver in the local frame: gate strap at 0, fingers from 1.1, returns its pfet span
+proc driver {name pfingers nfingers gatefrom gatebus} {
+    global ynfet ypfet bus reach busreach
+    set xp [expr {1.1 + [half $pfingers]}]
+    set xn [expr {1.1 + [half $nfingers]}]
+    set pr [expr {1.1 + 2 * [half $pfingers]}]
+    set nr [expr {1.1 + 2 * [half $nfingers]}]
+    lplace [pcell $pfingers] $xp $ypfet
+    lplace [ncell $nfingers] $xn $ynfet
+
+    # Gate strap and the four rows of gate contacts
+    lrect metal2 0 $gatefrom 0.5 [expr {$ypfet + 7.5}]
+    if {$gatebus ne ""} {
+        lcut via1 0.05 [expr {$bus($gatebus) - 0.17}] 0.45 [expr {$bus($gatebus) + 0.17}]
+        lappend busreach($gatebus) [labs 0.25]
+    }
+    foreach {xc fingers y offset} [list $xn $nfingers $ynfet 3.275 $xp $pfingers $ypfet 7.32] {
+        foreach end {bottom top} sign {-1 1} {
+            set yc [expr {$y + $sign * $offset}]
+            lrect metal1 0 [expr {$yc - 0.115}] [expr {[lmax [pads $xc $fingers $end]] + 0.145}] [expr {$yc + 0.115}]
+            lcut via1 0.05 [expr {$yc - 0.2}] 0.45 [expr {$yc + 0.2}]
+        }
+    }
+
+    # Nfet sources down to the vrefn rail, drains up to the pfet drains
+    lrect metal2 1.1 7.3 $nr 15.5
+    lcut via2 1.15 7.4 [expr {$nr - 0.05}] 10.4
+    lrect metal2 1.1 16.1 $nr 29.3
+    lrect metal2 1.1 25.5 $pr 29.3
+    set j 0
+    foreach xs [stripes $xn $nfingers] {
+        if {$j % 2} {
+            lcut via1 [expr {$xs - 0.13}] 13.1 [expr {$xs + 0.13}] 15.4
+        } else {
+            lcut via1 [expr {$xs - 0.13}] 16.2 [expr {$xs + 0.13}] 18.5
+        }
+        incr j
+    }
+    set drains {}
+    set sources {}
+    set j 0
+    foreach xs [stripes $xp $pfingers] {
+        if {$j % 2} {
+            lappend sources $xs
+        } else {
+            lcut via1 [expr {$xs - 0.13}] 25.6 [expr {$xs + 0.13}] 29.2
+            lappend drains $xs
+        }
+        incr j
+    }
+
+    # Drain straps on column boundaries, clear of the units' drops
+    lassign [row $name] y1 y2
+    set taken {}
+    set chosen {}
+    foreach xs $drains {
+        set at [labs $xs]
+        set m [expr {round(($at - [boundary 0]) / 3.33)}]
+        if {abs($at - [boundary $m]) <= 1.0 && [lsearch $taken $m] < 0} {
+            lappend taken $m
+            lappend chosen $xs
+        }
+    }
+    if {$chosen eq ""} { error "driver $name has no drain on a column boundary" }
+    foreach xs $chosen {
+        lrect metal2 [expr {$xs - 0.19}] 25.5 [expr {$xs + 0.19}] [expr {$y2 - 0.2}]
+        lcut via1 [expr {$xs - 0.19}] [expr {$y1 + 0.2}] [expr {$xs + 0.19}] [expr {$y2 - 0.2}]
+        lappend reach($name) [labs $xs]
+    }
+
+    # Pfet sources up to the vrefp rail in segments between the straps
+    set edges [list -100.0 {*}[lsort -real $chosen] 100.0]
+    set pieces {}
+    foreach left [lrange $edges 0 end-1] right [lrange $edges 1 end] {
+        set a [expr {max($left + 0.35, 1.1)}]
+        set b [expr {min($right - 0.35, $pr)}]
+        set inner {}
+        foreach xs $drains { if {$xs > $a && $xs < $b} { lappend inner $xs } }
+        foreach xs $inner next [concat [lrange $inner 1 end] [list [expr {$b + 0.15}]]] {
+            if {$next - 0.15 - $a > 2.9} {
+                lappend pieces $a [expr {$xs - 0.15}]
+                set a [expr {$xs + 0.15}]
+            }
+        }
+        lappend pieces $a $b
+    }
+
+    # Segments stay under 3 um wide, so the narrow-metal spacing holds next to the straps
+    foreach {a b} $pieces {
+        set inside {}
+        foreach xs $sources { if {$xs > $a && $xs < $b} { lappend inside $xs } }
+        if {$inside eq ""} { continue }
+        lrect metal2 $a 29.9 $b 43.4
+        foreach xs $inside { lcut via1 [expr {$xs - 0.13}] 30.0 [expr {$xs + 0.13}] 39.2 }
+        lcut via1 [expr {$a + 0.05}] 40.2 [expr {$b - 0.05}] 40.6
+        lcut via2 [expr {$a + 0.05}] 42.55 [expr {$b - 0.05}] 43.25
+    }
+    return [list [labs 1.1] [labs $pr]]
+}
+
+# Tap drivers under their own units, the two sides of a tap side by side and drawn alike
+foreach tap {0 1 2 3 4} {
+    lassign $group($tap) i1 i2
+    set centre [expr {([boundary $i1] + [boundary [expr {$i2 + 1}]]) / 2.0}]
+    set pfingers [expr {4 * [lindex $weights $tap]}]
+    set size [footprint $pfingers]
+    set start [expr {max($centre - $size, 8.0)}]
+    foreach mirror {0 1} well {left right} {
+        set t [expr {$mirror ? 11 - $tap : $tap}]
+        set x $start
+        foreach side {a b} {
+            set origin $x
+            set dir 1
+            lappend wells($well) {*}[driver d$t$side $pfingers [expr {$pfingers / 2}] 0.0 ""]
+            pin g$t$side metal2 $x 0.0 [expr {$x + 0.5}] 0.3
+            set x [expr {$x + $size}]
+        }
+    }
+}
+
+# Centre pair drivers in halves on both sides of the centre, so each track is fed from both ends
+set size [footprint 18]
+set centre [expr {([boundary 70] + [boundary 88]) / 2.0}]
+foreach mirror {0 1} {
+    set x [expr {$centre - 2 * $size}]
+    foreach code {5a 5b 6a 6b} {
+        set tap [string index $code 0]
+        set side [string index $code 1]
+        if {$mirror} { set tap [expr {11 - $tap}] }
+        set origin $x
+        set dir 1
+        set from [expr {$mirror ? $bus(g$tap$side) - 0.17 : 0.0}]
+        lappend wells(centre) {*}[driver d$tap$side 18 9 $from g$tap$side]
+        if {!$mirror} { pin g$tap$side metal2 $x 0.0 [expr {$x + 0.5}] 0.3 }
+        set x [expr {$x + $size}]
+    }
+}
+set mirror 0
+
+# Pfet wells on vrefp with their taps
+foreach well {left centre right} {
+    set a [lmin $wells($well)]
+    set b [lmax $wells($well)]
+    rect nwell [expr {$a - 0.6}] 23.3 [expr {$b + 0.6}] 40.95
+    tapstrip nsd nsc $a 40.15 $b 40.65
+    tapstrip nsd nsc $a 23.6 $b 24.1
+}
+
+puts "cuasdac_core: trim bits"
+
+# Logic columns, each x, nfet width, pfet width, gate, nfet drain and source, pfet drain and source
+set logic {
+    3.75 2.0 4.0 selb gate vss gate vdd
+    4.85 0.5 1.0 sel selb vss selb vdd
+    5.95 0.42 0.84 codeb other sel same sel
+    7.05 0.42 0.84 code same sel other sel
+    8.15 0.42 0.84 code codeb vss codeb vdd
+}
+set nline [dict create codeb 12.75 same 13.31 sel 13.87 other 14.43 selb 14.99 gate 15.55]
+set pline [dict create gate 26.75 selb 27.31 sel 27.87 same 28.43 other 28.99 codeb 29.55]
+set gline [dict create code 19.5 codeb 20.06 sel 20.62 selb 21.18]
+set vertical [dict create code 9.3 codeb 9.8 sel 10.3 selb 10.8 same 11.3 other 11.8 vdd 12.3]
+
+proc ltap {diffusion contact x1 y1 x2 y2} {
+    set a [lx $x1]
+    set b [lx $x2]
+    tapstrip $diffusion $contact [lmin [list $a $b]] $y1 [lmax [list $a $b]] $y2
+}
+
+# One trim bit: its driver beside the mux and buffer logic; inputs drop to the bus lines
+proc bitcell {prefix bit same other pin} {
+    global origin dir logic nline pline gline vertical bus busreach
+    set cell $origin
+
+    # Bit driver with its gate strap towards the logic
+    set origin [lx 2.65]
+    set dir [expr {-$dir}]
+    driver ${prefix}_d$bit 2 1 12.3 ""
+    set dir [expr {-$dir}]
+    set origin $cell
+    lrect nwell 0.12 23.3 1.73 40.95
+    ltap nsd nsc 0.3 40.15 1.55 40.65
+    ltap nsd nsc 0.3 23.6 1.55 24.1
+
+    # Mux, select inverter and buffer in a vdd well of their own
+    lrect nwell 3.05 21.0 8.9 31.0
+    ltap nsd nsc 3.3 30.3 8.6 30.8
+    lrect metal1 8.6 30.25 12.43 30.85
+    set join [dict create]
+    foreach {xc wn wp gate nd ns pd ps} $logic {
+        lplace [logiccell nfet $wn topc] $xc [expr {16.4 + $wn / 2.0 + 0.155}]
+        lplace [logiccell pfet $wp botc] $xc [expr {26.0 - $wp / 2.0 - 0.18}]
+        foreach stripe [list [expr {$xc - 0.22}] [expr {$xc + 0.22}]] n [list $nd $ns] p [list $pd $ps] {
+            if {$n eq "vss"} {
+                lrect metal1 [expr {$stripe - 0.115}] 11.8 [expr {$stripe + 0.115}] 16.4
+            } else {
+                set y [dict get $nline $n]
+                lrect metal1 [expr {$stripe - 0.115}] [expr {$y - 0.16}] [expr {$stripe + 0.115}] 16.4
+                lcut via1 [expr {$stripe - 0.13}] [expr {$y - 0.16}] [expr {$stripe + 0.13}] [expr {$y + 0.16}]
+                dict lappend join n,$n $stripe
+            }
+            if {$p eq "vdd"} {
+                lrect metal1 [expr {$stripe - 0.115}] 26.0 [expr {$stripe + 0.115}] 30.3
+            } else {
+                set y [dict get $pline $p]
+                lrect metal1 [expr {$stripe - 0.115}] 26.0 [expr {$stripe + 0.115}] [expr {$y + 0.16}]
+                lcut via1 [expr {$stripe - 0.13}] [expr {$y - 0.16}] [expr {$stripe + 0.13}] [expr {$y + 0.16}]
+                dict lappend join p,$p $stripe
+            }
+        }
+        set y [dict get $gline $gate]
+        lrect metal1 [expr {$xc - 0.13}] [expr {16.4 + $wn + 0.16}] [expr {$xc + 0.13}] [expr {26.0 - $wp - 0.205}]
+        lcut via1 [expr {$xc - 0.13}] [expr {$y - 0.16}] [expr {$xc + 0.13}] [expr {$y + 0.16}]
+        dict lappend join g,$gate $xc
+    }
+
+    # Channel lines run to their vertical, or to the driver's gate strap
+    set spans [dict create]
+    dict for {key xs} $join {
+        lassign [split $key ,] channel name
+        set y [dict get [dict get [dict create n $nline p $pline g $gline] $channel] $name]
+        if {$name eq "gate"} {
+            lrect metal2 2.15 [expr {$y - 0.14}] [expr {[lmax $xs] + 0.13}] [expr {$y + 0.14}]
+            continue
+        }
+        set v [dict get $vertical $name]
+        lrect metal2 [expr {[lmin $xs] - 0.13}] [expr {$y - 0.14}] [expr {$v + 0.13}] [expr {$y + 0.14}]
+        lcut via1 [expr {$v - 0.13}] [expr {$y - 0.16}] [expr {$v + 0.13}] [expr {$y + 0.16}]
+        dict lappend spans $name $y
+    }
+
+    # Verticals, and the inputs and supply down to their bus lines
+    dict lappend spans vdd 30.55
+    set down [dict create code trim$bit same $same other $other vdd vdd]
+    dict for {name ys} $spans {
+        set v [dict get $vertical $name]
+        if {[dict exists $down $name]} { lappend ys 12.16 }
+        lrect metal1 [expr {$v - 0.13}] [expr {[lmin $ys] - 0.16}] [expr {$v + 0.13}] [expr {[lmax $ys] + 0.16}]
+    }
+    dict for {name line} $down {
+        set v [dict get $vertical $name]
+        set y $bus($line)
+        set bottom [expr {$name eq "code" && $pin ? 0.0 : $y - 0.17}]
+        lcut via1 [expr {$v - 0.13}] 12.0 [expr {$v + 0.13}] 12.32
+        lrect metal2 [expr {$v - 0.13}] $bottom [expr {$v + 0.13}] 12.32
+        lcut via1 [expr {$v - 0.13}] [expr {$y - 0.17}] [expr {$v + 0.13}] [expr {$y + 0.17}]
+        lappend busreach($line) [labs $v]
+        if {$name eq "code" && $pin} { pin trim$bit metal2 [lx [expr {$v - 0.13}]] 0.0 [lx [expr {$v + 0.13}]] 0.3 }
+    }
+}
+
+# Six bit cells under each ladder; each driver's drain must meet a column boundary
+foreach mirror {0 1} prefix {tp tn} same {g5a g5b} other {g5b g5a} {
+    for {set bit 0} {$bit < 6} {incr bit} {
+        set base [expr {[boundary 47] + 12.77 * $bit}]
+        foreach shift {0 0.1 -0.1 0.2 -0.2 0.3 -0.3 0.4 -0.4} {
+            set fits 0
+            foreach xs {0.445 1.405} {
+                set at [expr {$base + $shift + $xs}]
+                set m [expr {round(($at - [boundary 0]) / 3.33)}]
+                if {abs($at - [boundary $m]) <= 0.95} { set fits 1 }
+            }
+            if {$fits} break
+        }
+        set origin [expr {$base + $shift}]
+        set dir 1
+        bitcell $prefix $bit $same $other [expr {!$mirror}]
+    }
+}
+set mirror 0
+set origin 0.0
+set dir 1
+
+puts "cuasdac_core: channel, lanes and bus lines"
+
+# Ladder terminations reach vrefn through a gap between capacitor columns
+set pitchx 35.4
+proc capx {k} { global pitchx; return [expr {19.09 + $pitchx * $k}] }
+foreach k {4 11} offset {14.55 18.2} prefix {tp tn} {
+    set x [expr {[capx $k] + $offset}]
+    rect metal2 $x 44.8 [expr {$x + 1.2}] 50.8
+    cut via1 [expr {$x + 0.05}] 44.9 [expr {$x + 1.15}] 50.7
+    cut via2 [expr {$x + 0.05}] 45.7 [expr {$x + 1.15}] 50.7
+    lappend reach(${prefix}_rn) $x [expr {$x + 1.2}]
+}
+
+# Channel tracks, each as long as its drops and straps need
+foreach name [array names reach] {
+    lassign [row $name] y1 y2
+    rect metal1 [expr {[lmin $reach($name)] - 0.35}] $y1 [expr {[lmax $reach($name)] + 0.35}] $y2
+}
+
+# Output lanes straight across the array, mirror images of each other
+set x1 [expr {[ux 1] - 0.35}]
+set x2 [expr {[ux 174] + 0.35}]
+foreach name {outn outp} {
+    rect metal1 $x1 [lindex $lane($name) 0] $x2 [lindex $lane($name) 1]
+}
+foreach key [array names lanereach trim,*] {
+    rect metal1 [expr {[lmin $lanereach($key)] - 0.35}] [lindex $lane(trim) 0] [expr {[lmax $lanereach($key)] + 0.35}] [lindex $lane(trim) 1]
+}
+
+# Outputs leave at the top, one column either side of the centre
+foreach name {outp outn} m {87 89} {
+    set x [boundary $m]
+    lassign $lane($name) y1 y2
+    rect metal2 [expr {$x - 0.2}] [expr {$y1 + 0.2}] [expr {$x + 0.2}] $top
+    cut via1 [expr {$x - 0.2}] [expr {$y1 + 0.2}] [expr {$x + 0.2}] [expr {$y2 - 0.2}]
+    pin $name metal2 [expr {$x - 0.2}] [expr {$top - 0.3}] [expr {$x + 0.2}] $top
+}
+
+# Bus lines below the rail, where the pins reach them
+foreach name $busnames {
+    set a [expr {$name eq "vdd" ? 0.3 : [lmin $busreach($name)] - 0.3}]
+    set b [expr {[lmax $busreach($name)] + 0.3}]
+    rect metal1 $a [expr {$bus($name) - 0.15}] $b [expr {$bus($name) + 0.15}]
+}
+pin vdd metal1 0.4 [expr {$bus(vdd) - 0.1}] 1.4 [expr {$bus(vdd) + 0.1}]
+
+# Substrate strip right under the nfets
+tapstrip psd psc 0.3 11.25 601.7 11.75
+pin vss metal1 0.4 11.3 1.4 11.7
+
+puts "cuasdac_core: rails and decoupling"
+
+# Reference rails next to the sources they feed: vrefn below the nfets, vrefp above the pfets
+rect metal3 0.3 7.2 601.7 41.2
+rect metal3 0.3 42.4 601.7 44.3
+rect metal4 0.3 43.2 601.7 44.3
+cut via3 0.5 43.45 601.5 44.15
+rect metal3 0.3 45.5 601.7 204.7
+pin vrefn metal3 300.0 7.5 302.0 8.5
+pin vrefp metal4 300.0 43.4 302.0 44.1
+
+# Stacked MIM over the array and drivers, clear of the rail vias
+set rows {26.0 60.7 92.2 123.7 155.2 186.7}
+for {set k 0} {$k < 17} {incr k} {
+    set x [capx $k]
+    foreach y $rows {
+        place $cap1 $x $y
+        place $cap2 [expr {$x - 1.76}] $y
+    }
+
+    # Plates of a column joined: vrefp on metal 4, vrefn and the upper contacts on metal 5
+    rect metal4 [expr {$x - 18.505}] 10.6 [expr {$x + 14.985}] 202.1
+    rect metal5 [expr {$x - 18.025}] 7.4 [expr {$x + 11.815}] 204.7
+    rect metal5 [expr {$x + 13.495}] 45.295 [expr {$x + 15.095}] 202.105
+
+    # Lower plates reach the upper vrefn plates at both ends of each column
+    foreach y {7.4 203.1} {
+        rect metal4 [expr {$x - 16.0}] $y [expr {$x + 9.5}] [expr {$y + 1.6}]
+        cut via3 [expr {$x - 15.8}] [expr {$y + 0.15}] [expr {$x - 4.0}] [expr {$y + 1.45}]
+        cut via4 [expr {$x - 3.0}] [expr {$y + 0.2}] [expr {$x + 9.3}] [expr {$y + 1.4}]
+    }
+}
+
+puts "cuasdac_core: contacts and output"
+foreach item $cuts {
+    lassign $item layer a y1 b y2
+    box values [grid $a]um [grid $y1]um [grid $b]um [grid $y2]um
+    paint $layer
+}
+box values 0 0 [grid $width]um [grid $top]um
+property FIXED_BBOX "0 0 [expr {round($width * 200)}] [expr {round($top * 200)}]"
+select top cell
+gds write $out/cuasdac_core.gds
+puts "cuasdac_core: wrote $out/cuasdac_core.gds"
+quit -noprompt
