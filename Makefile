@@ -69,8 +69,20 @@ logic:
 cosim:
 	sh tests/cosim/run.sh
 
+# Both configurations run at once, so that the core's short runs fill the cores that the
+# macro's long runs leave idle; each log is printed when its run ends.
 signoff: rtl extracted
-	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	mkdir -p build/logs
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "signoff run $$config, log in build/logs/$$name.log"; \
+	    ( $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; \
+	      echo "== $$config"; cat build/logs/$$name.log ) & \
+	done; wait
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    test "$$(cat build/logs/$$name.status)" = 0 || { echo "signoff run $$config failed"; exit 1; }; \
+	done
 
 clean:
 	rm -rf build

@@ -19,15 +19,17 @@ rvrp vrp_src vrefp 1
 vvrn vrn_src 0 {vrefn}
 rvrn vrn_src vrefn 1
 
-* clock, stream, reset and mode through 1 ohm with 100 ps edges
+* clock and stream through 1 ohm with 100 ps edges, reset and mode from a logic driver
 vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p 1.15n 2.5n)
 rclk clk_src clk 1
 edin din_src 0 din_u 0 {vdd}
 rdin din_src din 1
 vrst rst_src 0 pwl(0 0 20n 0 20.1n {vdd})
-rrst rst_src rst_n 1
+rrst rst_src rst_n 100
+crst rst_n 0 10f
 vmode mode_src 0 0
-rmode mode_src mode 1
+rmode mode_src mode 100
+cmode mode 0 10f
 
 xdut clk din mode rst_n cal_done cal_fail trim0 trim1 trim2 trim3 trim4 trim5 outp outn vrefp vrefn
 + vdd 0 cuasdac
@@ -46,7 +48,7 @@ cdone cal_done 0 5f
 cfail cal_fail 0 5f
 
 .save v(outp) v(outn) v(cal_done) v(cal_fail) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-.tran 50p 687.5n
+.tran 50p 688.5n
 .options klu
 
 .control
@@ -55,15 +57,17 @@ run
 let half = @vvdd[dc] / 2
 let differential = v(outp) - v(outn)
 
-* Average the last nanosecond of each symbol, before the next edge
-* The one enters at symbol 12 and reaches tap k in 34.75 ns + k * 2.5 ns, and again 635 ns later,
-* when the pattern has left the delay line after cal_done.
-meas tran zero_before avg differential from=33.45n to=34.45n
-meas tran tap5_before avg differential from=48.45n to=49.45n
-meas tran tap6_before avg differential from=50.95n to=51.95n
-meas tran zero_after avg differential from=668.45n to=669.45n
-meas tran tap5_after avg differential from=683.45n to=684.45n
-meas tran tap6_after avg differential from=685.95n to=686.95n
+* Average the last nanosecond of each symbol at the outputs
+* The one enters at symbol 12 and reaches tap k's output at about 35.55 ns + k * 2.5 ns, 0.8 ns
+* after its clock edge, and again 635 ns later, when the pattern has left the delay line after
+* cal_done. Each window ends 0.2 ns before the next output transition, so that the trim ladder
+* has settled.
+meas tran zero_before avg differential from=34.35n to=35.35n
+meas tran tap5_before avg differential from=49.35n to=50.35n
+meas tran tap6_before avg differential from=51.85n to=52.85n
+meas tran zero_after avg differential from=669.35n to=670.35n
+meas tran tap5_after avg differential from=684.35n to=685.35n
+meas tran tap6_after avg differential from=686.85n to=687.85n
 let pre_trim_mismatch_pct = 100 * (tap5_before - tap6_before) / (tap5_before - zero_before)
 let signed_mismatch_pct = 100 * (tap5_after - tap6_after) / (tap5_after - zero_after)
 let pair_mismatch_pct = abs(signed_mismatch_pct)

@@ -19,15 +19,17 @@ rvrp vrp_src vrefp 1
 vvrn vrn_src 0 {vrefn}
 rvrn vrn_src vrefn 1
 
-* clock, stream, reset and mode through 1 ohm with 100 ps edges
+* clock and stream through 1 ohm with 100 ps edges, reset and mode from a logic driver
 vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p 1.15n 2.5n)
 rclk clk_src clk 1
 edin din_src 0 din_u 0 {vdd}
 rdin din_src din 1
 vrst rst_src 0 pwl(0 0 20n 0 20.1n {vdd})
-rrst rst_src rst_n 1
+rrst rst_src rst_n 100
+crst rst_n 0 10f
 vmode mode_src 0 pwl(0 0 860n 0 860.1n {vdd})
-rmode mode_src mode 1
+rmode mode_src mode 100
+cmode mode 0 10f
 
 xdut clk din mode rst_n cal_done cal_fail trim0 trim1 trim2 trim3 trim4 trim5 outp outn vrefp vrefn
 + vdd 0 cuasdac

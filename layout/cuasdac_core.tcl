@@ -12,6 +12,7 @@ set mirror 0
 set origin 0.0
 set dir 1
 set cuts {}
+set verticals {}
 
 proc grid {value} { return [format %.3f [expr {round($value * 200.0) / 200.0}]] }
 
@@ -71,17 +72,18 @@ proc tapstrip {diffusion contact x1 y1 x2 y2} {
     cut mcon [expr {$x1 + $ix}] [expr {$y1 + $iy}] [expr {$x2 - $ix}] [expr {$y2 - $iy}]
 }
 
-# Heights: bus lines, reference rail, driver band, channel, resistor rows, output lanes
-set busnames {vdd trim0 trim1 trim2 trim3 trim4 trim5 g5a g5b g6a g6b}
+# Heights: bus lines, reference rail, driver band, channel, resistor rows, output lanes, MIM rows.
+# A static trim line lies between the two gate lines of a tap, whose edges run in opposite directions.
+set busnames {vdd trim0 trim1 trim2 g6a trim3 g6b trim4 g5a trim5 g5b}
 foreach name $busnames { set bus($name) [expr {0.5 + 0.6 * [lsearch $busnames $name]}] }
 set ynfet 15.8
 set ypfet 32.3
 set y_low 81.5
 set y_act 113.91
 set y_up 157.1
-set lane(trim) {130.1 130.9}
 set lane(outn) {131.4 135.8}
 set lane(outp) {136.3 140.7}
+set rows {26.0 60.7 92.2 123.7 155.2 186.7}
 
 # Unit columns
 set pitch 3.33
@@ -99,16 +101,16 @@ proc row {net} {
         {^d5b$} { return {44.6 49.325} }
         {^d[0-9]+a$} { return {54.6 64.4} }
         {^d[0-9]+b$} { return {44.6 54.3} }
-        {_n[024]$} { return {58.0 64.4} }
-        {_d[0-5]$} { return {51.3 57.7} }
-        {_rn$} { return {44.6 51.0} }
+        {_d[0-5]$} {
+            set y [expr {45.2 + 3.2 * (5 - [string index $net end])}]
+            return [list $y [expr {$y + 1.0}]]
+        }
     }
     return {}
 }
 
 proc lanename {net} {
     if {$net eq "outp" || $net eq "outn"} { return $net }
-    if {[regexp {_n[135]$} $net]} { return trim }
     return {}
 }
 
@@ -141,9 +143,11 @@ proc output {tap side} {
     return outn
 }
 
-# Unit table, column: {bottom net} {top net}
-set net(0) {vss vss}
-set net(175) {vss vss}
+# Unit tables of the active and lower rows, column: {bottom net} {top net}
+for {set i 0} {$i < $columns} {incr i} {
+    set net($i) {vss vss}
+    set lower($i) {vss vss}
+}
 
 # Taps k and 11-k mirrored about the centre, so a gradient moves both alike;
 # the two sides of a tap alternate, so its P and N units are alike
@@ -172,35 +176,110 @@ foreach code {5a 6b 5a 6b 5a 6a 5b 6a 5b 6a 5b 6a 5b 6a 5b 6b 5a 6b} {
     incr i
 }
 
-# Trim ladders beside tap 5, whose weight they trim; {bottom top} from the outer end
+# Trim ladders beside tap 5, whose weight they trim, listed from the outer end for the
+# active row and for the lower row below it. Each inner node is a strap between
+# neighbouring heads or a join between the rows, since a long track there slows the
+# ladder. No order within one row keeps every node adjacent, so the legs' outer units
+# go into the lower row.
+set ladderstart 56
 set ladder {
-    {rn t0} {n0 t0} {d0 l0} {n0 l0} {n0 n1} {l1 d1} {l1 n1} {n2 n1}
-    {d2 l2} {n2 l2} {n2 n3} {l3 d3} {l3 n3} {n4 n3} {d4 l4} {n4 l4}
-    {n4 n5} {l5 d5} {l5 n5} {o1 n5} {o1 o2} {o3 o2} {o3 out}
+    {rn t0} {n0 t0} {n0 n1} {l1 n1} {n2 n1} {n2 n3} {l3 n3}
+    {n4 n3} {n4 n5} {l5 n5} {o1 n5} {o1 o2} {o3 o2} {o3 out}
 }
-set i 47
-foreach pair $ladder {
-    lassign $pair bottom up
-    set net($i) [list tp_$bottom [expr {$up eq "out" ? "outp" : "tp_$up"}]]
-    set net([expr {175 - $i}]) [list tn_$bottom [expr {$up eq "out" ? "outn" : "tn_$up"}]]
-    incr i
+set legs {
+    {} {l0 n0} {l0 d0} {d1 l1} {l2 n2} {l2 d2} {d3 l3} {l4 n4} {l4 d4} {d5 l5}
+}
+proc trimnet {prefix node} {
+    if {$node eq "out"} { return [expr {$prefix eq "tp" ? "outp" : "outn"}] }
+    return ${prefix}_$node
+}
+foreach prefix {tp tn} {
+    set c 0
+    foreach pair $ladder leg $legs {
+        set i [expr {$prefix eq "tp" ? $ladderstart + $c : 175 - $ladderstart - $c}]
+        if {$pair ne ""} {
+            set net($i) [lmap node $pair {trimnet $prefix $node}]
+        }
+        if {$leg ne ""} {
+            set lower($i) [lmap node $leg {trimnet $prefix $node}]
+        }
+        incr c
+    }
 }
 
 puts "cuasdac_core: resistor array"
 
-# Dummy rows above and below, so every active unit has like neighbours
+# Dummy rows above and below, so every active unit has like neighbours; the lower one
+# also holds the ladders' outer leg units
 for {set i 0} {$i < $columns} {incr i} {
     foreach y [list $y_low $y_act $y_up] { place $unit [ux $i] $y }
 }
 
-# Dummies shorted to vss at both ends
-foreach y [list $y_low $y_up] {
-    rect metal1 6.95 [expr {$y - 15.445}] 595.05 [expr {$y - 13.4}]
-    rect metal1 6.95 [expr {$y + 13.4}] 595.05 [expr {$y + 15.445}]
+# Dummies of the upper row shorted to vss at both ends
+foreach y [list [expr {$y_up - 15.445}] [expr {$y_up + 13.4}]] {
+    rect metal1 6.95 $y 595.05 [expr {$y + 2.045}]
 }
-foreach y [list [expr {$y_act - 15.445}] [expr {$y_act + 13.4}]] {
-    rect metal1 6.95 $y [expr {[ux 0] + 1.0}] [expr {$y + 2.045}]
-    rect metal1 [expr {[ux 175] - 1.0}] $y 595.05 [expr {$y + 2.045}]
+
+# Straps between like heads of neighbouring units in the lower and active rows; the
+# active row's taps rise and drop on their own
+proc joinable {row name} { return [expr {$row eq "lower" || [regexp {^(t[pn]_|vss$)} $name]}] }
+foreach row {lower net} yc [list $y_low $y_act] {
+    foreach end {0 1} y [list [expr {$yc - 15.445}] [expr {$yc + 13.4}]] {
+        for {set i 0} {$i < $columns} {incr i} {
+            set name [lindex [set ${row}($i)] $end]
+            if {![joinable $row $name]} continue
+            set x [ux $i]
+            if {$i == 0 && $name eq "vss"} { rect metal1 6.95 $y [expr {$x + 1.0}] [expr {$y + 2.045}] }
+            if {$i == $columns - 1} {
+                if {$name eq "vss"} { rect metal1 [expr {$x - 1.0}] $y 595.05 [expr {$y + 2.045}] }
+                continue
+            }
+            if {[lindex [set ${row}([expr {$i + 1}])] $end] eq $name} {
+                rect metal1 [expr {$x - 1.0}] $y [expr {$x + $pitch + 1.0}] [expr {$y + 2.045}]
+            }
+        }
+    }
+}
+
+# Joins between the lower row's upper heads and the active row's lower heads
+for {set i 0} {$i < $columns} {incr i} {
+    if {[lindex $lower($i) 1] eq [lindex $net($i) 0]} {
+        rect metal1 [expr {[ux $i] - 1.0}] [expr {$y_low + 15.4}] [expr {[ux $i] + 1.0}] [expr {$y_act - 15.4}]
+    }
+}
+
+# Runs of vss heads cut off by the ladders: the lower row's reach the guard ring,
+# directly below or through a metal 2 link at their middle, and the active row's
+# upper heads reach their own lower heads
+proc runs {row end} {
+    global columns
+    set list {}
+    set first -1
+    for {set i 0} {$i <= $columns} {incr i} {
+        set here [expr {$i < $columns && [lindex [set ::${row}($i)] $end] eq "vss"}]
+        if {$here && $first < 0} { set first $i }
+        if {!$here && $first >= 0} {
+            if {$first > 0 && $i < $columns} { lappend list $first [expr {$i - 1}] }
+            set first -1
+        }
+    }
+    return $list
+}
+foreach {from to} [runs lower 0] {
+    set x [expr {([boundary $from] + [boundary [expr {$to + 1}]]) / 2.0}]
+    rect metal1 [expr {$x - 1.0}] 65.3 [expr {$x + 1.0}] [expr {$y_low - 15.3}]
+}
+foreach {from to} [runs lower 1] {
+    set x [expr {([boundary $from] + [boundary [expr {$to + 1}]]) / 2.0}]
+    cut via1 [expr {$x - 0.2}] [expr {$y_low - 15.25}] [expr {$x + 0.2}] [expr {$y_low - 13.6}]
+    rect metal2 [expr {$x - 0.2}] [expr {$y_low - 15.25}] [expr {$x + 0.2}] [expr {$y_low + 15.25}]
+    cut via1 [expr {$x - 0.2}] [expr {$y_low + 13.6}] [expr {$x + 0.2}] [expr {$y_low + 15.25}]
+}
+foreach {from to} [runs net 1] {
+    set x [ux [expr {$from < $columns / 2 ? $from : $to}]]
+    cut via1 [expr {$x - 0.3}] [expr {$y_act - 15.25}] [expr {$x + 0.3}] [expr {$y_act - 13.6}]
+    rect metal2 [expr {$x - 0.3}] [expr {$y_act - 15.25}] [expr {$x + 0.3}] [expr {$y_act + 15.25}]
+    cut via1 [expr {$x - 0.3}] [expr {$y_act + 13.6}] [expr {$x + 0.3}] [expr {$y_act + 15.25}]
 }
 
 # Guard ring around the array, tied down to the substrate strip
@@ -212,13 +291,14 @@ rect metal1 6.95 11.15 7.55 65.0
 rect metal1 594.45 11.15 595.05 65.0
 
 # Drop from a unit's lower head to its channel row
-proc drop {name x} {
-    global y_act reach
+proc drop {name x yc} {
+    global reach verticals
     lassign [row $name] y1 y2
-    cut via1 [expr {$x - 0.3}] [expr {$y_act - 15.25}] [expr {$x + 0.3}] [expr {$y_act - 13.6}]
-    rect metal2 [expr {$x - 0.3}] [expr {$y1 + 0.2}] [expr {$x + 0.3}] [expr {$y_act - 13.6}]
+    cut via1 [expr {$x - 0.3}] [expr {$yc - 15.25}] [expr {$x + 0.3}] [expr {$yc - 13.6}]
+    rect metal2 [expr {$x - 0.3}] [expr {$y1 + 0.05}] [expr {$x + 0.3}] [expr {$yc - 13.6}]
     cut via1 [expr {$x - 0.3}] [expr {$y1 + 0.2}] [expr {$x + 0.3}] [expr {$y2 - 0.2}]
     lappend reach($name) $x
+    lappend verticals [list $name $x 0.3 [expr {$y1 + 0.05}] [expr {$yc - 13.6}]]
 }
 
 # Rise from a unit's upper head to its output lane
@@ -232,37 +312,39 @@ proc rise {name x} {
     lappend lanereach($which,$name) $x
 }
 
-# Upper-head trim taps run down between columns, on the centre side, to the channel
+# Upper-head trim taps of the lower row run down between columns, on the centre side
 proc through {name x} {
-    global y_act reach width
+    global y_low reach width verticals
     set xb [expr {$x < $width / 2 ? $x + 1.665 : $x - 1.665}]
     lassign [row $name] y1 y2
-    cut via1 [expr {$x - 0.3}] [expr {$y_act + 13.6}] [expr {$x + 0.3}] [expr {$y_act + 15.25}]
-    rect metal2 [expr {min($x, $xb) - 0.3}] [expr {$y_act + 13.7}] [expr {max($x, $xb) + 0.3}] [expr {$y_act + 14.3}]
-    rect metal2 [expr {$xb - 0.2}] [expr {$y1 + 0.2}] [expr {$xb + 0.2}] [expr {$y_act + 14.3}]
+    cut via1 [expr {$x - 0.3}] [expr {$y_low + 13.6}] [expr {$x + 0.3}] [expr {$y_low + 15.25}]
+    rect metal2 [expr {min($x, $xb) - 0.3}] [expr {$y_low + 13.7}] [expr {max($x, $xb) + 0.3}] [expr {$y_low + 14.3}]
+    rect metal2 [expr {$xb - 0.2}] [expr {$y1 + 0.05}] [expr {$xb + 0.2}] [expr {$y_low + 14.3}]
     cut via1 [expr {$xb - 0.2}] [expr {$y1 + 0.2}] [expr {$xb + 0.2}] [expr {$y2 - 0.2}]
     lappend reach($name) $xb
+    lappend verticals [list $name $xb 0.2 [expr {$y1 + 0.05}] [expr {$y_low + 14.3}]]
 }
 
-# Head wiring of every active unit
+# Head wiring of the taps and of the ladders' ends
 for {set i 1} {$i < 175} {incr i} {
     set x [ux $i]
-    lassign $net($i) low high
-    if {[row $low] ne ""} { drop $low $x }
-    if {[lanename $high] ne ""} {
-        rise $high $x
-    } elseif {[regexp {_d[135]$} $high]} {
-        through $high $x
-    }
-    lassign $net([expr {$i + 1}]) nextlow nexthigh
-    if {$low eq $nextlow && [regexp {^t[pn]_} $low]} {
-        rect metal1 [expr {$x - 1.0}] [expr {$y_act - 15.445}] [expr {$x + $pitch + 1.0}] [expr {$y_act - 13.4}]
-    }
-    if {$high eq $nexthigh && [regexp {^t[pn]_} $high]} {
-        rect metal1 [expr {$x - 1.0}] [expr {$y_act + 13.4}] [expr {$x + $pitch + 1.0}] [expr {$y_act + 15.445}]
-    }
+    lassign $net($i) below above
+    if {[row $below] ne ""} { drop $below $x $y_act }
+    if {[lanename $above] ne ""} { rise $above $x }
+    lassign $lower($i) below above
+    if {[row $below] ne ""} { drop $below $x $y_low }
+    if {[row $above] ne ""} { through $above $x }
 }
 
+# Ladder terminations reach vrefn through a via 2 in the gap between two MIM rows
+for {set i 1} {$i < 175} {incr i} {
+    if {![regexp {_rn$} [lindex $net($i) 0]]} continue
+    set x [ux $i]
+    set gap [expr {([lindex $rows 2] + [lindex $rows 3]) / 2.0}]
+    cut via1 [expr {$x - 0.3}] [expr {$y_act - 15.25}] [expr {$x + 0.3}] [expr {$y_act - 13.6}]
+    rect metal2 [expr {$x - 0.3}] [expr {$y_act - 15.25}] [expr {$x + 0.3}] [expr {$gap + 0.3}]
+    cut via2 [expr {$x - 0.25}] [expr {$gap - 0.25}] [expr {$x + 0.25}] [expr {$gap + 0.25}]
+}
 
 puts "cuasdac_core: drivers"
 
@@ -291,7 +373,7 @@ proc pads {xc fingers end} {
 
 # Driver in the local frame: gate strap at 0, fingers from 1.1, returns its pfet span
 proc driver {name pfingers nfingers gatefrom gatebus} {
-    global ynfet ypfet bus reach busreach
+    global ynfet ypfet bus reach busreach verticals
     set xp [expr {1.1 + [half $pfingers]}]
     set xn [expr {1.1 + [half $nfingers]}]
     set pr [expr {1.1 + 2 * [half $pfingers]}]
@@ -354,9 +436,10 @@ proc driver {name pfingers nfingers gatefrom gatebus} {
     }
     if {$chosen eq ""} { error "driver $name has no drain on a column boundary" }
     foreach xs $chosen {
-        lrect metal2 [expr {$xs - 0.19}] 25.5 [expr {$xs + 0.19}] [expr {$y2 - 0.2}]
+        lrect metal2 [expr {$xs - 0.19}] 25.5 [expr {$xs + 0.19}] [expr {$y2 - 0.05}]
         lcut via1 [expr {$xs - 0.19}] [expr {$y1 + 0.2}] [expr {$xs + 0.19}] [expr {$y2 - 0.2}]
         lappend reach($name) [labs $xs]
+        lappend verticals [list $name [labs $xs] 0.19 25.5 [expr {$y2 - 0.05}]]
     }
 
     # Pfet sources up to the vrefp rail in segments between the straps
@@ -443,14 +526,15 @@ puts "cuasdac_core: trim bits"
 set logic {
     3.75 2.0 4.0 selb gate vss gate vdd
     4.85 0.5 1.0 sel selb vss selb vdd
-    5.95 0.42 0.84 codeb other sel same sel
-    7.05 0.42 0.84 code same sel other sel
-    8.15 0.42 0.84 code codeb vss codeb vdd
+    5.95 0.42 0.84 code codeb vss codeb vdd
+    7.05 0.42 0.84 codeb other sel same sel
+    8.15 0.42 0.84 code same sel other sel
 }
 set nline [dict create codeb 12.75 same 13.31 sel 13.87 other 14.43 selb 14.99 gate 15.55]
 set pline [dict create gate 26.75 selb 27.31 sel 27.87 same 28.43 other 28.99 codeb 29.55]
 set gline [dict create code 19.5 codeb 20.06 sel 20.62 selb 21.18]
-set vertical [dict create code 9.3 codeb 9.8 sel 10.3 selb 10.8 same 11.3 other 11.8 vdd 12.3]
+# Static verticals lie between the switching ones
+set vertical [dict create sel 9.3 code 9.8 selb 10.3 codeb 10.8 same 11.3 vdd 11.8 other 12.3]
 
 proc ltap {diffusion contact x1 y1 x2 y2} {
     set a [lx $x1]
@@ -476,7 +560,7 @@ proc bitcell {prefix bit same other pin} {
     # Mux, select inverter and buffer in a vdd well of their own
     lrect nwell 3.05 21.0 8.9 31.0
     ltap nsd nsc 3.3 30.3 8.6 30.8
-    lrect metal1 8.6 30.25 12.43 30.85
+    lrect metal1 8.6 30.25 [expr {[dict get $vertical vdd] + 0.13}] 30.85
     set join [dict create]
     foreach {xc wn wp gate nd ns pd ps} $logic {
         lplace [logiccell nfet $wn topc] $xc [expr {16.4 + $wn / 2.0 + 0.155}]
@@ -540,10 +624,11 @@ proc bitcell {prefix bit same other pin} {
     }
 }
 
-# Six bit cells under each ladder; each driver's drain must meet a column boundary
+# Six bit cells under each ladder, 8 um towards the centre to shorten the g5a and g5b
+# lines; each driver's drain must meet a column boundary
 foreach mirror {0 1} prefix {tp tn} same {g5a g5b} other {g5b g5a} {
     for {set bit 0} {$bit < 6} {incr bit} {
-        set base [expr {[boundary 47] + 12.77 * $bit}]
+        set base [expr {[boundary 47] + 8.0 + 12.77 * $bit}]
         foreach shift {0 0.1 -0.1 0.2 -0.2 0.3 -0.3 0.4 -0.4} {
             set fits 0
             foreach xs {0.445 1.405} {
@@ -564,15 +649,15 @@ set dir 1
 
 puts "cuasdac_core: channel, lanes and bus lines"
 
-# Ladder terminations reach vrefn through a gap between capacitor columns
-set pitchx 35.4
-proc capx {k} { global pitchx; return [expr {19.09 + $pitchx * $k}] }
-foreach k {4 11} offset {14.55 18.2} prefix {tp tn} {
-    set x [expr {[capx $k] + $offset}]
-    rect metal2 $x 44.8 [expr {$x + 1.2}] 50.8
-    cut via1 [expr {$x + 0.05}] 44.9 [expr {$x + 1.15}] 50.7
-    cut via2 [expr {$x + 0.05}] 45.7 [expr {$x + 1.15}] 50.7
-    lappend reach(${prefix}_rn) $x [expr {$x + 1.2}]
+# Vertical metal 2 of different nets must not meet where channel tracks cross
+foreach a $verticals {
+    foreach b $verticals {
+        lassign $a name1 x1 half1 low1 high1
+        lassign $b name2 x2 half2 low2 high2
+        if {$name1 ne $name2 && abs($x1 - $x2) < $half1 + $half2 + 0.3 && $low1 < $high2 && $low2 < $high1} {
+            error "metal 2 of $name1 and $name2 meet near x = $x1"
+        }
+    }
 }
 
 # Channel tracks, each as long as its drops and straps need
@@ -586,9 +671,6 @@ set x1 [expr {[ux 1] - 0.35}]
 set x2 [expr {[ux 174] + 0.35}]
 foreach name {outn outp} {
     rect metal1 $x1 [lindex $lane($name) 0] $x2 [lindex $lane($name) 1]
-}
-foreach key [array names lanereach trim,*] {
-    rect metal1 [expr {[lmin $lanereach($key)] - 0.35}] [lindex $lane(trim) 0] [expr {[lmax $lanereach($key)] + 0.35}] [lindex $lane(trim) 1]
 }
 
 # Outputs leave at the top, one column either side of the centre
@@ -624,7 +706,8 @@ pin vrefn metal3 300.0 7.5 302.0 8.5
 pin vrefp metal4 300.0 43.4 302.0 44.1
 
 # Stacked MIM over the array and drivers, clear of the rail vias
-set rows {26.0 60.7 92.2 123.7 155.2 186.7}
+set pitchx 35.4
+proc capx {k} { global pitchx; return [expr {19.09 + $pitchx * $k}] }
 for {set k 0} {$k < 17} {incr k} {
     set x [capx $k]
     foreach y $rows {

@@ -7,8 +7,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-# Sheet resistance in milliohm a square and cut resistance in milliohm, from the kit's
-# Magic technology file "SkyWater SKY130: Open Source rules and DRC", section "extract".
+# Sheet resistance in milliohm a square and cut resistance in milliohm, as the extract
+# section of the kit's Magic technology description gives them
 METALS = {1: (68, 125), 2: (69, 125), 3: (70, 47), 4: (71, 47), 5: (72, 29)}
 CUTS = {1: (68, 44, 4500), 2: (69, 44, 3410), 3: (70, 44, 3410), 4: (71, 44, 380)}
 DRAWING = 20
