@@ -49,7 +49,9 @@ cfail cal_fail 0 5f
 
 .save v(outp) v(outn) v(cal_done) v(cal_fail) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 .tran 50p 688.5n
-.options klu
+* Merge breakpoints closer than 1 ps: a bridge event that fell within 1e-22 s of a clock
+* breakpoint once collapsed the time step.
+.options klu minbreak=1e-12
 
 .control
 set num_threads=1

@@ -54,7 +54,9 @@ cfail cal_fail 0 5f
 * Allow 200 ps steps between edges, which saves a sixth of the time points and moved the
 * carrier by 0.03 % at tt.
 .tran 50p 1033n 0 200p
-.options klu
+* Merge breakpoints closer than 1 ps: a bridge event that fell within 1e-22 s of a clock
+* breakpoint once collapsed the time step.
+.options klu minbreak=1e-12
 
 .control
 set num_threads=1

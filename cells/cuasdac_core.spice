@@ -68,8 +68,8 @@ xmb1p selb sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xmb1n selb sel vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; half the pfet
 xmb2p gate selb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives the bit driver gate
 xmb2n gate selb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half the pfet
-* bit driver into a 6.4 kohm leg: pfet about 4 %, nfet about 2 % of the leg
-xmdp drv gate rp rp sky130_fd_pr__pfet_01v8 w=14 l=0.15 m=2 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; 28 um, about 4 % of the 6.4 kohm leg
+* bit driver into a 6.4 kohm leg, pfet and nfet each about 2 % of the leg
+xmdp drv gate rp rp sky130_fd_pr__pfet_01v8 w=14 l=0.15 m=4 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; 56 um, about 2 % of the 6.4 kohm leg like the nfet, which keeps the middle trim step positive at every corner
 xmdn drv gate rn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 6 um, about 2 % of the leg
 .ends cuasdac_trim_bit
 

@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the specification, the locked limits and the plan. They worked concrete cases by hand (network solves, a behavioural modulator, the kit's matching data) and ran no circuit simulation. A second review of the plan added DR11. Each finding below names the test or run that covers it in this project, or says what it waits for.
+The plan was reviewed before design by reviewers who had only the specification, the locked limits and the plan. They worked concrete cases by hand (network solves, a behavioural modulator, the kit's matching data) and ran no circuit simulation. A second review of the plan added DR11, and a review of the first landing (its netlists, benches, controller, measurement code and the waveforms of a CI run) added DR12 to DR20. Each finding below names the test or run that covers it in this project, or says what it waits for. Run C is the CI run of this landing on «CIDATE», described in the datasheet.
+
+The interleaved searches of DR19 change the calibration sequence of the plan. That change has not had a review of its own by reviewers outside the design yet.
 
 .. list-table::
    :header-rows: 1
@@ -14,19 +16,19 @@ The plan was reviewed before design by reviewers who had only the specification,
      - Test or run
    * - DR1
      - high
-     - Transistor records of 1.44 µs (``transmit``) and 1.8 µs (``whole``) cost about 18 CPU minutes each at ss_cold, so CI with four corners, six mismatch samples and faults would take 85 to 120 minutes.
-     - Records cut to 16 + 128 + 128 symbols (``transmit``) and calibration + 80 symbols (``whole``). Each bench sets ``minutes``. Circuit faults aim at ``levels`` and a model row.
-     - CPU time of every bench at ss_cold, from the first full ``signoff run``, in the datasheet. The co-simulated controller doubles the time steps of ``whole`` and ``calibrate`` (see ``doc/notes/xspice-time-steps.md``).
+     - Transistor records of 1.44 µs and 1.8 µs cost about 18 CPU minutes each at ss_cold, so CI with four corners, six mismatch samples and faults would take 85 to 120 minutes.
+     - Records shortened, and the datapath-only ``transmit`` bench folded into ``whole`` (DR16). Each bench sets ``minutes``. Circuit faults aim at ``levels`` and a model row.
+     - The datasheet's cost table: analysis time of every bench at every corner and sample in run C, with the total.
    * - DR2
      - high
      - At ff_cold Ru is 17 % low, so the 1 ohm references give 0.24 % FS of static-level deviation alone. Gaps in reachable D, 0.1 ohm rails and a trim at an end code push it past 0.3 %.
-     - Coefficients that reach every D from 0 to K, reference rails of 0.02 ohm in the schematic, trim held at code 32 in ``levels``.
-     - ``levels`` at all four corners in CI, with ``tools/coefficients.py`` printing its own network solve for comparison (datasheet).
+     - Coefficients that reach every D from 0 to K. Rails of 12.0 and 10.8 mohm in the drawn core (``tools/rails.py``), put back beside the extracted core. ``levels`` holds the trim at code 32.
+     - ``levels`` at all four corners in run C, on the extracted core; ``core.rail_vrefp_mohm`` and ``core.rail_vrefn_mohm`` held to 20 mohm in ``signoff/cuasdac_core.toml``.
    * - DR3
      - high
      - A trim ladder joined to tap 5's driver node moves the weight by only ±0.1 %, so the search runs to a rail.
      - The ladder joins ``outp`` and ``outn`` through series units, 16 kohm in all, beside tap 5's own units.
-     - ``trim`` bench, run with ``signoff sim`` at every corner: patterns A and B at codes 0, 31, 32 and 63, printing the step a code and the span in % of h5 (datasheet). ``signoff run`` skips it, because no locked row reads it.
+     - ``trim`` (codes 0, 31, 32, 63) and ``make trim-sweep`` (all 64 codes at four corners, extracted core), recorded in the datasheet.
    * - DR4
      - medium
      - The reference drop through 1 ohm follows the whole filter sum and gives -64 to -69 dBc of IM3, which other odd-order terms add to.
@@ -36,27 +38,27 @@ The plan was reviewed before design by reviewers who had only the specification,
      - medium
      - 1.41 µm units give 1.0 to 1.4 % centre-pair mismatch at 3 sigma, and with a 2 mV comparator offset one search ends at a rail.
      - Units 2.85 µm wide. Comparator offset under 1 % of h5 at 3 sigma.
-     - ``calibrate`` prints the pre-trim mismatch and both search codes and warns on a search that ends at 0 or 63. ``tb/cuasdac_cal_tb.sv`` runs the four sign combinations of mismatch (±8 codes) and offset (±16 codes). ``benches/comp_offset_sweep.sh`` gives the offset over 30 seeds. The 200-sample draw of the two unit groups is not built yet (pending).
+     - ``calibrate`` prints the pre-trim mismatch, both search codes and ``cal_fail``. ``make mismatch`` draws 200 samples of the pair on the extracted core, and ``make comparator`` draws 30 offset samples at tt, ss_cold and ff_cold (datasheet). ``tb/cuasdac_cal_tb.sv`` runs the four sign combinations of mismatch (±8 codes) and offset (±16 codes).
    * - DR6
      - medium
      - kT/C of 200 fF capacitors is three trim steps of noise, which no noiseless transient shows.
      - Sampling capacitors of at least 2 pF a side (6 pF used), disconnected after ``cal_done``.
-     - ``benches/comp_noise.sp`` at tt and ss_hot: ``.noise`` of the preamp plus kT/C, quoted in the datasheet as an estimate.
+     - ``comp_noise`` at four corners (``make comparator``): ``.noise`` of the preamp plus kT/C, quoted in the datasheet as an estimate.
    * - DR7
      - medium
      - An agreement window that starts with unknown bits in the delay line moves the carrier by up to 0.72 dB.
      - At least 16 flush symbols, and the model is fed the same preceding bits.
-     - Waits for the model (``agreement`` row pending). The stream ``tone_m4dbfs_agreement`` already holds 16 + 64 symbols.
+     - Waits for the model (``agreement`` row pending).
    * - DR8
      - low
      - The plan quoted the rejection at 120 MHz alone for the whole 120 to 140 MHz band.
      - The 30 dB stopband stretch row is not expected to be met.
-     - ``tools/coefficients.py`` prints the integrated rejection of the chosen set (5.2 dB from the linear noise-transfer function), lower than the plan's 9 to 14 dB. ``model.stopband_db`` waits for the model.
+     - ``tools/coefficients.py`` prints the integrated rejection of the chosen set (5.2 dB). ``model.stopband_db`` waits for the model.
    * - DR9
      - low
      - Driver gates of 10 to 15 pF put power at 30 to 38 mW, not under 30 mW.
      - Budget corrected.
-     - ``transmit.power_mw`` at tt in mixing mode, with ``power_vdd_mw``, ``power_vrefp_mw`` and ``power_vrefn_mw``.
+     - ``whole.power_mw`` at tt in mixing mode in run C, with the share of each supply (DR17).
    * - DR10
      - medium
      - A modulator with its noise-transfer zeros inside the unit circle gives -61 dBc of IM3 before any circuit acts.
@@ -64,6 +66,53 @@ The plan was reviewed before design by reviewers who had only the specification,
      - ``tests/test_bpsdm.py``: two -10 dBFS tones through the ideal 12-tap filter, IM3 at most -72 dBc (measured -74.2 dBc).
    * - DR11
      - high
-     - The carrier, the mixing tone and the model agreement are required on extracted transistors, but ``transmit`` and ``agreement`` run the schematic core. Layout parasitics that cost the 300 MHz tone 2.5 dB more than the 100 MHz tone would fail the row while ``transmit`` still passes.
-     - Once the core is drawn, ``transmit`` and ``agreement`` include the core netlist extracted in the same CI run and fail when it is missing.
-     - Not built yet: the layout does not exist, so the rows are met on the schematic only, and the extracted figures stand in ``signoff/pending``.
+     - The carrier, the mixing tone and the model agreement are required on extracted transistors, but the benches ran the schematic core.
+     - The core is drawn (``layout/cuasdac_core.tcl``). ``signoff/cuasdac.toml`` gives it its layout, so ``whole``, ``calibrate`` and ``levels`` simulate its extraction, made in the same CI run, and fail when it is missing.
+     - ``carrier`` and ``mixing_tone`` on the extracted core in run C; ``core_carrier`` in ``signoff/cuasdac_core.toml``. The agreement waits for the model.
+   * - DR12
+     - high
+     - The pattern bit, launched on ``clk_cal``, can reach flops 5 and 6 inside their setup window at ss_cold, so the two taps read 1 together for a symbol and both searches rail.
+     - The pattern bit is registered once on ``clkp`` in a ``dfxbp`` of the delay block, Q to flop 5 and Q_N to flop 6.
+     - ``whole.pair_equal_edges`` counts the clock edges with taps 5 and 6 equal while the pattern is loaded, at every corner, held at zero by the project row ``pattern_pair_complementary`` (0 of 223 edges in run C). The flow's timing of the crossing waits for the flow.
+   * - DR13
+     - high
+     - A dead calibration passes: the six seeds' pre-trim mismatch is under the 0.3 % limit, and a stuck comparator gives codes 63 and 0 whose mean is 32.
+     - ``cal_fail`` output; the project row ``pair_mismatch_tight`` holds the post-trim mismatch to 0.1 % over the same six seeds.
+     - ``calibrate`` over six seeds in run C; ``calibration_converged`` holds ``whole.cal_fail`` at zero at every corner; the controller testbench checks ``cal_fail`` with railed searches in both directions.
+   * - DR14
+     - medium
+     - With no decoupling, the core's reference dips by 40 to 54 mV after each falling edge.
+     - 102 stacked pairs of 30 µm MIM capacitors over the array and drivers, 0.37 nF between the core's rails.
+     - ``whole`` prints ``reference_dip_normal_mv`` and ``reference_dip_mixing_mv``. At tt on the schematic core, 54.7 and 61.3 mV without the capacitors and 4.95 and 4.15 mV with them (one-off ``signoff sim`` runs). The model's charge per edge waits for the model.
+   * - DR15
+     - high
+     - The measurement tests missed 22 of 66 deliberate edits: the ratio command untested in either order, no window moved by a step, non-finite arguments printing a figure.
+     - Tests for each case, and the code fixed where a case failed (non-finite arguments and data, ``--minus 0``).
+     - ``tests/test_measure.py`` (159 cases).
+   * - DR16
+     - high
+     - A CI run cost about 550 CPU minutes (87 minutes on 8 cores).
+     - ``xtrtol=7`` in every run, KLU, ``gminsteps=0`` in ``levels``, a 200 ps step limit in ``whole``. Device bypass is used in the core bench only, because it blinds the comparator (``doc/notes/bypass-blinds-the-comparator.md``). Each transistor's fingers are merged in the simulated core netlist (``tools/merge_fingers.py``).
+     - The datasheet's cost table from run C.
+   * - DR17
+     - low
+     - Power came from the datapath alone.
+     - Power read in ``whole`` in mixing mode after calibration, with the comparator's bias switched off by ``cmp_en``.
+     - ``whole.power_mw`` at tt in run C with each supply's share. The controller's share waits for the flow's power report.
+   * - DR18
+     - low
+     - The late-calibration check only echoed, and the carrier window was fixed whatever the calibration time.
+     - The normal window follows ``cal_done`` by 16 symbols, and the bench fails when it would end after ``mode`` rises.
+     - ``whole`` at every corner in run C.
+   * - DR19
+     - high
+     - A pattern change reaches the outputs 5.3 to 7.9 ns after its ``clk_cal`` edge at ss_cold, so a strobe 10 ns after the change sees only part of the step.
+     - Two interleaved searches, two cycles a decision: the compared pattern is launched 20 ns before its strobe, the strobe rises on a rising edge, and ``sample`` rises and the trim changes on the next falling edge.
+     - ``whole.arrival_to_strobe_ns`` at every corner, held to at least 10 ns by the project row ``strobe_margin`` (run C). ``comp_settle`` at ss_cold gives the share of a step at the latch input 10 and 12 ns after it arrives (``make comparator``).
+   * - DR20
+     - medium
+     - A row on the distance between the final and the ideal code cannot tell a working loop from a dead one.
+     - Hold the post-trim mismatch itself to 0.1 % (DR13).
+     - As DR13.
+
+Also noted in the review of the first landing and now closed: ``benches/clkbuf.sp`` loads ``clkn`` with 120 fF, its real fan-out, and the skew is quoted for that load; the trim ladder's monotonicity is quoted from all 64 codes (``make trim-sweep``). The comparator's 55 µm MIM plates exceed the kit generator's 30 µm limit and are to be split when the comparator is drawn.

@@ -372,7 +372,7 @@ proc pads {xc fingers end} {
 }
 
 # Driver in the local frame: gate strap at 0, fingers from 1.1, returns its pfet span
-proc driver {name pfingers nfingers gatefrom gatebus} {
+proc driver {name pfingers nfingers gatefrom gatebus {slack 1.0}} {
     global ynfet ypfet bus reach busreach verticals
     set xp [expr {1.1 + [half $pfingers]}]
     set xn [expr {1.1 + [half $nfingers]}]
@@ -429,7 +429,7 @@ proc driver {name pfingers nfingers gatefrom gatebus} {
     foreach xs $drains {
         set at [labs $xs]
         set m [expr {round(($at - [boundary 0]) / 3.33)}]
-        if {abs($at - [boundary $m]) <= 1.0 && [lsearch $taken $m] < 0} {
+        if {abs($at - [boundary $m]) <= $slack && [lsearch $taken $m] < 0} {
             lappend taken $m
             lappend chosen $xs
         }
@@ -550,12 +550,13 @@ proc bitcell {prefix bit same other pin} {
     # Bit driver with its gate strap towards the logic
     set origin [lx 2.65]
     set dir [expr {-$dir}]
-    driver ${prefix}_d$bit 2 1 12.3 ""
+    driver ${prefix}_d$bit 4 1 12.3 "" 0.3
     set dir [expr {-$dir}]
     set origin $cell
-    lrect nwell 0.12 23.3 1.73 40.95
-    ltap nsd nsc 0.3 40.15 1.55 40.65
-    ltap nsd nsc 0.3 23.6 1.55 24.1
+    set edge [expr {1.55 - 2 * [half 4]}]
+    lrect nwell [expr {$edge - 0.18}] 23.3 1.73 40.95
+    ltap nsd nsc $edge 40.15 1.55 40.65
+    ltap nsd nsc $edge 23.6 1.55 24.1
 
     # Mux, select inverter and buffer in a vdd well of their own
     lrect nwell 3.05 21.0 8.9 31.0
@@ -624,17 +625,19 @@ proc bitcell {prefix bit same other pin} {
     }
 }
 
-# Six bit cells under each ladder, 8 um towards the centre to shorten the g5a and g5b
-# lines; each driver's drain must meet a column boundary
+# Six bit cells under each ladder, ending next to the centre drivers to keep the g5a
+# and g5b lines short. Each driver's drain strap must lie within 0.3 um of a column
+# boundary, where it merges with any through of its own net instead of leaving a
+# metal 2 notch beside it.
 foreach mirror {0 1} prefix {tp tn} same {g5a g5b} other {g5b g5a} {
     for {set bit 0} {$bit < 6} {incr bit} {
-        set base [expr {[boundary 47] + 8.0 + 12.77 * $bit}]
+        set base [expr {[boundary 47] + 3.2 + 13.73 * $bit}]
         foreach shift {0 0.1 -0.1 0.2 -0.2 0.3 -0.3 0.4 -0.4} {
             set fits 0
-            foreach xs {0.445 1.405} {
+            foreach xs {-0.515 0.445 1.405} {
                 set at [expr {$base + $shift + $xs}]
                 set m [expr {round(($at - [boundary 0]) / 3.33)}]
-                if {abs($at - [boundary $m]) <= 0.95} { set fits 1 }
+                if {abs($at - [boundary $m]) <= 0.3} { set fits 1 }
             }
             if {$fits} break
         }

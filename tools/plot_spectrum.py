@@ -20,13 +20,18 @@ def main(argv=None):
     parser.add_argument("run", type=Path, help="run folder holding the record")
     parser.add_argument("png", type=Path)
     parser.add_argument("--record", default="whole.dat")
-    parser.add_argument("--start", type=float, default=680e-9)
-    parser.add_argument("--stop", type=float, default=840e-9)
-    parser.add_argument("--title", default="whole macro at tt after calibration, schematic")
+    parser.add_argument("--start", type=float, help="window start; default: the normal window of windows.txt")
+    parser.add_argument("--title", default="whole macro at tt after calibration, extracted core")
     args = parser.parse_args(argv)
 
-    # Read the record and take the window
+    # Read the record and take the 64 symbols of the normal window
     try:
+        if args.start is None:
+            windows = args.run / "windows.txt"
+            if not windows.is_file():
+                raise measure.MeasureError(f"{windows}: no such file, and no --start given")
+            args.start = float(windows.read_text().split()[0])
+        args.stop = args.start + 160e-9
         t, table = measure.read_wrdata(args.run / args.record)
         freqs, amplitude = measure.spectrum(t, table[:, 0] - table[:, 1], args.start, args.stop, 10e-12)
     except measure.MeasureError as error:

@@ -38,31 +38,33 @@ The verdict of this landing is SIGNOFF OPEN: everything that is not met or not b
 
 ## Running it
 
-This project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It judges every row of the specification from the project's own benches. Only a run whose last line reads SIGNOFF PASS is signed off. It also needs ngspice 45 with XSPICE and `d_cosim`, Icarus Verilog 13, the SKY130 PDK under `$PDK_ROOT`, GNU make and Python 3. The Python packages (numpy, pytest, matplotlib) are installed by the make targets.
+This project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It judges every row of the specification from the project's own benches and the drawn core's DRC, LVS and extraction. Only a run whose last line reads SIGNOFF PASS is signed off. It also needs ngspice 45 with XSPICE and `d_cosim`, Icarus Verilog 13, Magic, the SKY130 PDK under `$PDK_ROOT`, GNU make and Python 3. The Python packages (numpy, pytest, matplotlib, klayout) are installed by the make targets.
 
-Run the whole macro at tt (reset, calibration, then a -4 dBFS stream), which prints the calibration time and the carrier and writes `build/whole_spectrum.png`:
+Run the whole macro at tt (reset, calibration, then a -4 dBFS stream in both modes), which prints the calibration time and the carrier and writes `build/whole_spectrum.png`:
 
 ```
 make demo
 ```
 
-Build everything from source, run the measurement and logic tests, then `signoff run` on every configuration in `signoff/`:
+Build everything from source (the controller, the drawn core and its extraction), run the measurement and logic tests, then `signoff run` on every configuration in `signoff/`:
 
 ```
 make test
 ```
 
-`make test` took 87 minutes on 8 cores, most of it in the transistor runs of `whole` and `calibrate`. While you work on one block, run one bench at one corner, for example `signoff sim signoff/cuasdac.toml levels --corner tt`. `make comparator` runs the comparator's own decision, noise and offset decks.
+While you work on one block, run one bench at one corner, for example `signoff sim signoff/cuasdac.toml levels --corner tt`. Longer runs stay outside CI and are recorded in the datasheet: `make comparator` (decision, noise, step response and offset over 30 samples), `make trim-sweep` (all 64 trim codes), `make mismatch` (200 draws of the centre pair) and `make crossed` (each block's shortest bench at the crossed corners of `corners/crossed.toml`).
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the top `cuasdac.spice` |
+| `layout/` | the Magic script that draws the core |
 | `rtl/`, `tb/` | the calibration controller, its `d_cosim` wrapper and its self-checking testbench |
 | `model/` | the bandpass sigma-delta modulator |
-| `benches/` | the ngspice decks that `signoff` runs, and the comparator decks |
-| `tools/` | coefficient design, stream writer, measurements and plots |
-| `tests/` | tests of the tools and the modulator, the co-simulation port map, and `cases/` with the committed streams |
-| `signoff/` | the configuration, the copy of the locked limits and `pending` |
+| `benches/` | the ngspice decks that `signoff` runs |
+| `tools/` | coefficient design, stream writer, measurements, rail resistance, finger merge and plots |
+| `tests/` | tests of the tools and the modulator, the co-simulation port map, the planted faults, and `cases/` with the committed streams |
+| `signoff/` | the two configurations, the copies of the locked limits and `pending` |
+| `corners/` | the crossed-corner configuration, run by `make crossed` only |
 | `doc/` | datasheet, design review table, design notes and plots |

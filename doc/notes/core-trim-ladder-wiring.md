@@ -9,3 +9,5 @@ Fix: each ladder takes 14 columns of the active row next to tap 5 and 9 units of
 The step from code 31 to 32 is still 0.39 % against 0.11 % in the schematic. The trim bit drivers switch 0.25 to 0.28 ns later than in the schematic, at the start of the read window, and with the wiring of the bit cells' sel, selb and gate nodes removed from the netlist the step is 0.26 %.
 
 That remaining step belongs to the read window and not to the core. With windows that end 0.2 ns before the next output transition (`calibrate-read-windows.md`), the redrawn core gives -0.102, -0.029, +0.005 and +0.077 %, the steps of held patterns.
+
+When the bit drivers went to four pfet fingers, a drain strap up to 1 µm from a column boundary left a metal 2 notch of 0.03 µm beside the through of its own d node (met2.2), so each bit driver now takes a single strap within 0.3 µm of a boundary, where it merges with that through.
