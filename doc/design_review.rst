@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the specification, the locked limits and the plan. They worked concrete cases by hand (network solves, a behavioural modulator, the kit's matching data) and ran no circuit simulation. A second review of the plan added DR11, and a review of the first landing (its netlists, benches, controller, measurement code and the waveforms of a CI run) added DR12 to DR20. Each finding below names the test or run that covers it in this project, or says what it waits for. Run C is the CI run of this landing on «CIDATE», described in the datasheet.
+The plan was reviewed before design by reviewers who had only the specification, the locked limits and the plan. They worked concrete cases by hand (network solves, a behavioural modulator, the kit's matching data) and ran no circuit simulation. A second review of the plan added DR11, and a review of the first landing (its netlists, benches, controller, measurement code and the waveforms of a CI run) added DR12 to DR20. Each finding below names the test or run that covers it in this project, or says what it waits for. Run C is the CI run of this landing on 2026-12-20, described in the datasheet.
 
 The interleaved searches of DR19 change the calibration sequence of the plan. That change has not had a review of its own by reviewers outside the design yet.
 
@@ -78,12 +78,12 @@ The interleaved searches of DR19 change the calibration sequence of the plan. Th
      - high
      - A dead calibration passes: the six seeds' pre-trim mismatch is under the 0.3 % limit, and a stuck comparator gives codes 63 and 0 whose mean is 32.
      - ``cal_fail`` output; the project row ``pair_mismatch_tight`` holds the post-trim mismatch to 0.1 % over the same six seeds.
-     - ``calibrate`` over six seeds in run C; ``calibration_converged`` holds ``whole.cal_fail`` at zero at every corner; the controller testbench checks ``cal_fail`` with railed searches in both directions.
+     - ``calibrate`` over six seeds in run C: 0.10 to 0.18 % before trim in every seed, at most 0.063 % after; ``calibration_converged`` holds ``whole.cal_fail`` at zero at every corner; the controller testbench checks ``cal_fail`` with railed searches in both directions.
    * - DR14
      - medium
      - With no decoupling, the core's reference dips by 40 to 54 mV after each falling edge.
      - 102 stacked pairs of 30 µm MIM capacitors over the array and drivers, 0.37 nF between the core's rails.
-     - ``whole`` prints ``reference_dip_normal_mv`` and ``reference_dip_mixing_mv``. At tt on the schematic core, 54.7 and 61.3 mV without the capacitors and 4.95 and 4.15 mV with them (one-off ``signoff sim`` runs). The model's charge per edge waits for the model.
+     - ``whole`` prints ``reference_dip_normal_mv`` and ``reference_dip_mixing_mv``. At tt on the schematic core, 54.7 and 61.3 mV without the capacitors and 4.95 and 4.15 mV with them (one-off ``signoff sim`` runs); 7.7 and 6.6 mV on the extracted core in run C. The model's charge per edge waits for the model.
    * - DR15
      - high
      - The measurement tests missed 22 of 66 deliberate edits: the ratio command untested in either order, no window moved by a step, non-finite arguments printing a figure.

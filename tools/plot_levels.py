@@ -18,6 +18,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Plot the deviation of the static levels from their best-fit line.")
     parser.add_argument("png", type=Path)
     parser.add_argument("runs", nargs="+", help="LABEL=FOLDER, each folder holding levels.dat")
+    parser.add_argument("--title", default="static levels, trim at code 32")
     args = parser.parse_args(argv)
 
     figure, axes = plt.subplots(figsize=(7, 3.2), dpi=100)
@@ -38,7 +39,7 @@ def main(argv=None):
         axes.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("D (units at Vref+ on outp)")
     axes.set_ylabel("deviation (% FS)")
-    axes.set_title("static levels, trim at code 32, schematic", fontsize=9)
+    axes.set_title(args.title, fontsize=9)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()

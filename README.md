@@ -18,23 +18,23 @@ The filter taps are -1 2 5 -6 -9 9 9 -9 -6 5 2 -1 (K = 64, Ru = 3.2 kohm), a lea
 
 ## Results
 
-Every figure below is from the schematic (transistors, no layout yet) and comes from the full `signoff run signoff/cuasdac.toml` that `.ci/run` made on a fresh clone of this design on 2026-12-19. The datasheet (`doc/datasheet.md`) gives every corner.
+Every figure below comes from the CI run of this design on 2026-12-20 (`.ci/run` on a fresh clone, run C), with the core drawn and extracted and the other blocks as schematics. The datasheet (`doc/datasheet.md`) gives every corner.
 
 | Row | Limit | Worst corner | Figure | Status |
 |---|---|---|---|---|
-| `function_tt`: carrier after calibration at tt | ≥ 200 mV | tt | 231.1 mV | met |
-| `function`: carrier after calibration | ≥ 200 mV | ss_hot | 213.9 mV | met |
-| `cal_time`: calibration time | ≤ 1000 ns | ss_cold | 610.7 ns | met |
-| `carrier`: 100 MHz carrier, -4 dBFS stream | ≥ 200 mV, extracted | ss_hot | 214.8 mV | met on the schematic; the extracted core is not drawn yet |
-| `mixing_tone`: 300 MHz tone less 100 MHz tone | ±4 dB, extracted | ss_cold | -2.01 dB | met on the schematic; the extracted core is not drawn yet |
-| `static_levels`: deviation from the best-fit line | ≤ 0.3 %FS | ff_cold | 0.240 %FS | met |
-| `power`: mixing mode at tt | ≤ 45 mW | tt | 26.7 mW | met |
-| `pair_mismatch`: centre pair after calibration, 6 samples | ≤ 0.3 % | sample 3 | 0.047 % | met |
-| `im3`, `agreement`, `sndr`, `stopband` (model) | | | not built | pending |
+| `carrier`: 100 MHz carrier, -4 dBFS stream, whole macro | ≥ 200 mV, extracted | ss_hot | 213.3 mV | met |
+| `mixing_tone`: 300 MHz tone less 100 MHz tone | ±4 dB, extracted | ss_cold | -2.21 dB | met |
+| `function_tt` and `function`: carrier after calibration | ≥ 200 mV | ss_hot | 213.3 mV (230.8 mV at tt) | met |
+| `cal_time`: calibration time | ≤ 1000 ns | ss_cold | 620.9 ns | met |
+| `static_levels`: deviation from the best-fit line | ≤ 0.3 %FS | ff_cold | 0.237 %FS | met |
+| `power`: mixing mode at tt | ≤ 45 mW | tt | 29.9 mW | met |
+| `pair_mismatch`: centre pair after calibration, 6 samples | ≤ 0.3 % | sample 3 | 0.063 % | met |
+| `core_carrier`: schematic taps on the extracted core | ≥ 200 mV | ss_hot | 213.2 mV | met |
 | `logic_bench`, `logic_reset`: controller testbench in Icarus | 0 failures, 0 unknown outputs | | 0 and 0 | met |
+| `im3`, `agreement`, `sndr`, `stopband` (model) | | | not built | pending |
 | `flow_routing`, `flow_setup`, `flow_hold` | | | not built | pending |
 
-The verdict of this landing is SIGNOFF OPEN: everything that is not met or not built yet stands in `signoff/pending`, each with its reason.
+The project adds rows of its own: `cal_fail` is 0 and taps 5 and 6 never read the same bit under the calibration pattern at any corner, the compared pattern reaches the drivers at least 14.5 ns before the strobe, the trim's middle step stays positive, and the centre pair after calibration is held to 0.1 %. `signoff/cuasdac_core.toml` ends in SIGNOFF PASS: DRC clean, LVS matched, the carrier and both reference rails met, and the planted layout fault caught. `signoff/cuasdac.toml` ends in SIGNOFF OPEN, because the model and the controller's flow stand in `signoff/pending`.
 
 ## Running it
 
@@ -52,7 +52,7 @@ Build everything from source (the controller, the drawn core and its extraction)
 make test
 ```
 
-While you work on one block, run one bench at one corner, for example `signoff sim signoff/cuasdac.toml levels --corner tt`. Longer runs stay outside CI and are recorded in the datasheet: `make comparator` (decision, noise, step response and offset over 30 samples), `make trim-sweep` (all 64 trim codes), `make mismatch` (200 draws of the centre pair) and `make crossed` (each block's shortest bench at the crossed corners of `corners/crossed.toml`).
+`make test` took 33 minutes on 8 cores in run C, with 226 CPU minutes of ngspice analysis, most of it in the transistor runs of `whole` and `calibrate`. While you work on one block, run one bench at one corner, for example `signoff sim signoff/cuasdac.toml levels --corner tt`. Longer runs stay outside CI and are recorded in the datasheet: `make comparator` (decision, noise, step response and offset over 30 samples), `make trim-sweep` (all 64 trim codes), `make mismatch` (200 draws of the centre pair) and `make crossed` (each block's shortest bench at the crossed corners of `corners/crossed.toml`).
 
 ## Layout of the project
 
