@@ -105,7 +105,7 @@ The picture is drawn by `tools/plot_layout.py` from the GDS that `make layout` w
 | Vref- rail, pin to driver sources | 10.8 mohm | `core.rail_vrefn_mohm`, run C |
 | planted fault (a via row from the pfet sources to Vref+ left out) | caught by LVS | run C |
 
-The extraction keeps capacitance only, so the rails' resistance, computed from the drawn metal by `tools/rails.py`, is put back beside the core in `cells/cuasdac.spice` and in the benches that use the core alone. The benches simulate signoff's extraction with the fingers of each transistor merged into one device (`make extracted`, `tools/merge_fingers.py`), which signoff checks against the schematic before each run. That took the core bench from 395 to 213 s at tt with the same carrier.
+The extraction keeps capacitance only, so the rails' resistance, computed from the drawn metal by `tools/rails.py`, is put back beside the core in `cells/cuasdac.spice` and in the benches that use the core alone. The benches simulate signoff's extraction with the fingers of each transistor merged into one device (`make extracted`, `tools/merge_fingers.py`), which signoff checks against the schematic before each run. In one-off runs of the `core` bench at tt on the extracted core, that took its analysis time from 395 to 213 s with the same carrier.
 
 ## Runs outside CI
 

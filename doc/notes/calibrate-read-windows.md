@@ -1,6 +1,6 @@
 # Read windows of the calibrate bench
 
-With the first drawn core, the six calibrate samples at tt read the centre pair 0.28 to 0.39 % apart after calibration (`signoff sim` of `calibrate`), over the 0.3 % limit, although every search ended near code 31 or 32. A one passed through the datapath at fixed trim codes 30 to 33 (one-off deck, extracted core, tt) gave -0.364, -0.386, +0.336 and +0.305 % where held patterns (`benches/trim.sp`) step by about 0.07 % a code.
+With the first drawn core, extracted, the six calibrate samples at tt read the centre pair 0.28 to 0.39 % apart after calibration (`signoff sim` of `calibrate`), over the 0.3 % limit, although every search ended near code 31 or 32. A one passed through the datapath at fixed trim codes 30 to 33 (one-off deck, extracted core, tt) gave -0.364, -0.386, +0.336 and +0.305 % where held patterns (`benches/trim.sp`) step by about 0.07 % a code.
 
 The windows read the last nanosecond before each clock edge, 1.2 to 2.2 ns after it, but the outputs switch about 0.8 ns after the clock edge. A window therefore opened 0.4 ns after the outputs switched, while the trim ladder, whose six bits all switch with tap 5, was still settling. The ladder wiring of the first drawn core made the settling slower (`core-trim-ladder-wiring.md`).
 
