@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 WHOLE_RUN := build/signoff/cuasdac.sim.whole/spec/whole/tt
 
 .PHONY: all setup rtl layout extracted streams coefficients demo test pytest logic cosim signoff clean \
-	comparator trim-sweep mismatch crossed
+	comparator trim-sweep mismatch crossed noise model-cases
 
 all: rtl layout extracted streams coefficients
 
@@ -44,7 +44,7 @@ build/extracted/cuasdac_core_merged.spice: build/layout/cuasdac_core.gds tools/m
 
 # Committed streams and coefficients must match their generators
 streams: setup
-	$(PYTHON) tools/streams.py --check
+	$(PYTHON) tools/streams.py --check --model build/streams
 
 coefficients: setup
 	$(PYTHON) tools/coefficients.py
@@ -108,3 +108,27 @@ mismatch: extracted
 # Each block's shortest bench at the crossed corners
 crossed: rtl extracted
 	$(SIGNOFF) sim corners/crossed.toml clkbuf clkdiv trim levels comp_decide core --out build/signoff/crossed
+
+# Output noise of the array and drivers, one corner at a time
+# The schematic core is used, so no layout build is needed. The extraction holds the same
+# resistors and adds only capacitance. Each corner has its own folder, because every run
+# empties the one it writes.
+noise:
+	for corner in tt ss_cold ss_hot ff_cold; do \
+	    $(SIGNOFF) sim signoff/cuasdac.toml noise --schematic --corner $$corner \
+	        --out build/signoff/noise/$$corner || exit 1; \
+	done
+
+# Design-review cases of the model, at tt unless named
+# IM3 with the 1 ohm feeds left out, and with no edge charge; the model's static levels at tt
+# and ff_cold, for levels.inl_pct; the agreement after two different pasts.
+model-cases: all
+	MODEL_FEED=0 $(SIGNOFF) sim signoff/cuasdac.toml model --corner tt --samples 0 \
+	    --out build/signoff/model_no_feed
+	MODEL_CHARGE=0 $(SIGNOFF) sim signoff/cuasdac.toml model --corner tt --samples 0 \
+	    --out build/signoff/model_no_charge
+	$(SIGNOFF) sim signoff/cuasdac.toml model_levels --corner tt,ff_cold --out build/signoff/model_levels
+	$(SIGNOFF) sim signoff/cuasdac.toml agreement --corner tt --out build/signoff/agreement_first
+	AGREEMENT_STREAM=tone_m4dbfs_history $(SIGNOFF) sim signoff/cuasdac.toml agreement --corner tt \
+	    --out build/signoff/agreement_other
+

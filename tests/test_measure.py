@@ -613,3 +613,115 @@ def test_command_line_dip_between_two_nodes(tmp_path, capsys):
     path = write_wrdata(tmp_path / "references.data", t, np.full_like(t, 1.8), v)
     argv = ["dip", path, "--column", 1, "--minus", 2, "--start", 200e-9, "--stop", 400e-9]
     assert figure(argv, capsys) == pytest.approx(2.0, abs=1e-6)
+
+
+# Tone in one record against a tone in another
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_ratio_across_files_in_both_orders(tmp_path, capsys, swap):
+    t = uneven_grid(60e-9)
+    big = differential(tmp_path / "big.data", t, 0.24 * np.sin(2 * np.pi * 100e6 * t))
+    small = differential(tmp_path / "small.data", t, 0.12 * np.sin(2 * np.pi * 100e6 * t + 1.0))
+    first, second = (small, big) if swap else (big, small)
+    argv = ["ratio", str(first), "--minus", "2", *TONE, "--ref-file", str(second), "--ref-minus", "2",
+            *REFERENCE, "--name", "carrier_error_db"]
+    assert figure(argv, capsys) == pytest.approx(-SIX_DB if swap else SIX_DB, abs=0.01)
+
+
+def test_reference_column_needs_a_reference_file(tmp_path, capsys):
+    argv = ["ratio", str(write_record(tmp_path, "carrier")), "--minus", "2", *TONE, "--ref-minus", "2", *REFERENCE]
+    assert_refused(argv, capsys, "need --ref-file")
+
+
+def test_missing_reference_file_fails(tmp_path, capsys):
+    argv = ["ratio", str(write_record(tmp_path, "carrier")), "--minus", "2", *TONE,
+            "--ref-file", str(tmp_path / "none.data"), *REFERENCE]
+    assert_refused(argv, capsys, "no such file")
+
+
+# Shaped noise in a band against the unfiltered stream
+
+def noisy_tone(samples, fs, tone_bin, noise, seed=3):
+    n = np.arange(samples)
+    return np.cos(2 * np.pi * tone_bin * n / samples), np.random.default_rng(seed).normal(0.0, noise, samples)
+
+
+# Noise cut to a tenth in the filtered record is 20 dB further below its tone; swapped, -20 dB
+@pytest.mark.parametrize("swap", [False, True])
+def test_band_power_ratio_in_both_orders(swap):
+    samples, fs = 16384, 400e6
+    tone, noise = noisy_tone(samples, fs, 4111, 1e-2)
+    stream, filtered = tone + noise, 0.5 * (tone + 0.1 * noise)
+    first, second = (stream, filtered) if swap else (filtered, stream)
+    ratio = measure.band_power_ratio_db(first, second, fs, 4111 * fs / samples, 120e6, 140e6)
+    assert ratio == pytest.approx(-20.0 if swap else 20.0, abs=0.05)
+
+
+def test_band_power_ratio_sees_only_its_band():
+    samples, fs = 16384, 400e6
+    tone, noise = noisy_tone(samples, fs, 4111, 1e-2)
+    freqs = np.fft.rfftfreq(samples, 1 / fs)
+    spectrum = np.fft.rfft(noise)
+    outside = np.fft.irfft(np.where((freqs >= 118e6) & (freqs <= 142e6), spectrum, 0.1 * spectrum), samples)
+    ratio = measure.band_power_ratio_db(tone + outside, tone + noise, fs, 4111 * fs / samples, 120e6, 140e6)
+    assert ratio == pytest.approx(0.0, abs=0.3)
+
+
+@pytest.mark.parametrize("low, high", [(95e6, 110e6), (140e6, 120e6), (120e6, 300e6), (float("nan"), 140e6)])
+def test_band_power_ratio_refuses_bad_bands(low, high):
+    samples, fs = 16384, 400e6
+    tone, noise = noisy_tone(samples, fs, 4111, 1e-2)
+    with pytest.raises(measure.MeasureError):
+        measure.band_power_ratio_db(tone + noise, tone + noise, fs, 4111 * fs / samples, low, high)
+
+
+def test_band_power_ratio_refuses_a_silent_band():
+    samples, fs = 16384, 400e6
+    tone, noise = noisy_tone(samples, fs, 4111, 1e-2)
+    with pytest.raises(measure.MeasureError):
+        measure.band_power_ratio_db(np.zeros(samples), tone + noise, fs, 4111 * fs / samples, 120e6, 140e6)
+
+
+# Model records
+
+def test_read_record(tmp_path):
+    path = tmp_path / "record.txt"
+    path.write_text("# header\n" + "".join(f"{value}\n" for value in np.arange(64.0)))
+    assert measure.read_record(path) == pytest.approx(np.arange(64.0))
+
+
+@pytest.mark.parametrize("text, match", [
+    ("1.0\nabc\n" + "0\n" * 64, "not a number"),
+    ("nan\n" + "0\n" * 64, "not finite"),
+    ("0\n" * 10, "need at least"),
+    ("", "need at least"),
+])
+def test_garbled_record_fails(tmp_path, text, match):
+    path = tmp_path / "record.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError, match=match):
+        measure.read_record(path)
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        measure.read_record(tmp_path / "none.txt")
+
+
+def test_stream_window_takes_the_last_bits(tmp_path):
+    path = tmp_path / "stream.bits"
+    path.write_text("# stream\n" + "".join(f"{bit}\n" for bit in [1, 1, 0, 1, 0, 0]))
+    window, whole = measure.stream_window(path, 4)
+    assert window.tolist() == [-1.0, 1.0, -1.0, -1.0]
+    assert whole.tolist() == [1.0, 1.0, -1.0, 1.0, -1.0, -1.0]
+    with pytest.raises(measure.MeasureError):
+        measure.stream_window(path, 7)
+
+
+def test_model_command_needs_both_records(tmp_path, capsys):
+    record = tmp_path / "record.txt"
+    record.write_text("".join(f"{value}\n" for value in np.zeros(128)))
+    bits = tmp_path / "stream.bits"
+    bits.write_text("1\n0\n" * 80)
+    assert_refused(["model", str(record), str(tmp_path / "none.txt"), "--two-tone-bits", str(bits),
+                    "--tone-bits", str(bits)], capsys, "no such file")

@@ -241,6 +241,61 @@ def im3_dbc(x, fs, f1, f2):
     return worst([10.0 * math.log10(lower), 10.0 * math.log10(upper)], larger_is_worse=True)
 
 
+def band_power_ratio_db(filtered, stream, fs, f_signal, low, high):
+    """How far the band from low to high sits further below the tone in filtered than in stream, in dB."""
+    if not (0 < low < high <= fs / 2):
+        raise MeasureError(f"band {low:.6g} to {high:.6g} Hz is not inside (0, fs/2)")
+
+    def relative(x):
+        power = _hann_spectrum(x)
+        freqs = np.arange(len(power)) * fs / len(x)
+        band = (freqs >= low) & (freqs <= high)
+        signal_bin = _bin(f_signal, fs, len(x))
+        if band[max(signal_bin - 2, 0):signal_bin + 3].any():
+            raise MeasureError("the tone lies in the band")
+        noise = float(np.sum(power[band]))
+        if not noise > 0:
+            raise MeasureError("no power in the band")
+        return noise / _bin_power(power, signal_bin)
+
+    return 10.0 * math.log10(relative(stream) / relative(filtered))
+
+
+def read_record(path, min_samples=64):
+    """One sample a line; lines that start with # are skipped."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    values = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {text[:40]!r}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{number}: value is not finite")
+        values.append(value)
+    if len(values) < min_samples:
+        raise MeasureError(f"{path}: {len(values)} samples, need at least {min_samples}")
+    return np.array(values)
+
+
+def stream_window(path, samples):
+    """The last samples of a bits file as +-1, aligned with a record that ends with the stream."""
+    import streams
+
+    try:
+        bits = streams.read_bits(path)
+    except streams.StreamError as error:
+        raise MeasureError(str(error)) from None
+    if len(bits) < samples:
+        raise MeasureError(f"{path}: {len(bits)} bits for a record of {samples}")
+    return 2.0 * np.array(bits[len(bits) - samples:]) - 1.0, 2.0 * np.array(bits) - 1.0
+
+
 def _trace(table, column, minus):
     def pick(index):
         if not 1 <= index <= table.shape[1]:
@@ -278,6 +333,9 @@ def main(argv=None):
     ratio.add_argument("--freq", type=float, required=True)
     ratio.add_argument("--start", type=float, required=True)
     ratio.add_argument("--periods", type=int, required=True)
+    ratio.add_argument("--ref-file", help="record of the reference tone (default: the same file)")
+    ratio.add_argument("--ref-column", type=int, default=1)
+    ratio.add_argument("--ref-minus", type=int)
     ratio.add_argument("--ref-freq", type=float, required=True)
     ratio.add_argument("--ref-start", type=float, required=True)
     ratio.add_argument("--ref-periods", type=int, required=True)
@@ -301,6 +359,18 @@ def main(argv=None):
     dip.add_argument("--stop", type=float, required=True)
     dip.add_argument("--name", default="dip_mv")
 
+    model = commands.add_parser("model", help="IM3, SNDR and stopband of the model's records")
+    model.add_argument("two_tone", help="record of the two-tone stream, one sample a line")
+    model.add_argument("tone", help="record of the one-tone stream")
+    model.add_argument("--two-tone-bits", required=True)
+    model.add_argument("--tone-bits", required=True)
+    model.add_argument("--fs", type=float, default=400e6)
+    model.add_argument("--f1", type=float, default=(65536 // 4 - 57) * 400e6 / 65536)
+    model.add_argument("--f2", type=float, default=(65536 // 4 + 57) * 400e6 / 65536)
+    model.add_argument("--freq", type=float, default=(65536 // 4 + 83) * 400e6 / 65536)
+    model.add_argument("--centre", type=float, default=100e6)
+    model.add_argument("--taps", default="-1,2,5,-6,-9,9,9,-9,-6,5,2,-1")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "tone":
@@ -312,6 +382,11 @@ def main(argv=None):
             t, table = read_wrdata(args.file)
             trace = _trace(table, args.column, args.minus)
             measured = tone_amplitude(t, trace, args.freq, args.start, args.periods)
+            if args.ref_file is not None:
+                t, table = read_wrdata(args.ref_file)
+                trace = _trace(table, args.ref_column, args.ref_minus)
+            elif (args.ref_column, args.ref_minus) != (1, None):
+                raise MeasureError("--ref-column and --ref-minus need --ref-file")
             reference = tone_amplitude(t, trace, args.ref_freq, args.ref_start, args.ref_periods)
             print(f"tone {1e3 * measured:.6g} mV, reference {1e3 * reference:.6g} mV")
             _print_figure(args.name, ratio_db(measured, reference))
@@ -336,6 +411,26 @@ def main(argv=None):
             trace = _trace(table, args.column, args.minus)
             print(f"dip below the mean from {args.start:.6g} s to {args.stop:.6g} s")
             _print_figure(args.name, 1e3 * supply_dip(t, trace, args.start, args.stop))
+        elif args.command == "model":
+            two_tone = read_record(args.two_tone)
+            tone = read_record(args.tone)
+            taps = np.array([float(tap) for tap in args.taps.split(",")])
+
+            # IM3 of the model, and of the same stream through ideal taps
+            print(f"two tones at {args.f1:.6g} and {args.f2:.6g} Hz, {len(two_tone)} samples")
+            _print_figure("im3_dbc", im3_dbc(two_tone, args.fs, args.f1, args.f2))
+            _, bits = stream_window(args.two_tone_bits, len(two_tone))
+            ideal = np.convolve(bits, taps, mode="valid")[-len(two_tone):]
+            _print_figure("im3_ideal_dbc", im3_dbc(ideal, args.fs, args.f1, args.f2))
+
+            # SNDR over 4 and 8 MHz about the centre
+            print(f"tone at {args.freq:.6g} Hz, {len(tone)} samples")
+            _print_figure("sndr_db", sndr_db(tone, args.fs, args.freq, args.centre, 2e6))
+            _print_figure("sndr_wide_db", sndr_db(tone, args.fs, args.freq, args.centre, 4e6))
+
+            # Shaped noise from 120 to 140 MHz against the unfiltered stream's
+            window, _ = stream_window(args.tone_bits, len(tone))
+            _print_figure("stopband_db", band_power_ratio_db(tone, window, args.fs, args.freq, 120e6, 140e6))
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

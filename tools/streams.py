@@ -39,6 +39,11 @@ def tone_bits(symbols, seed=TONE_SEED, level_dbfs=TONE_LEVEL_DBFS, freq=TONE_FRE
     return ((stream + 1) // 2).astype(int).tolist()
 
 
+def other_history(bits, flush):
+    """The same stream after a different past: the flush symbols inverted."""
+    return [1 - bit for bit in bits[:flush]] + bits[flush:]
+
+
 def impulse_bits(symbols=24, positions=(12,)):
     return [int(n in positions) for n in range(symbols)]
 
@@ -54,9 +59,44 @@ STREAMS = {
     "tone_m4dbfs_whole": (lambda: tone_bits(414), tone_description(414)),
     "tone_m4dbfs_core": (lambda: tone_bits(144), tone_description(144)),
     "tone_m4dbfs_agreement": (lambda: tone_bits(80), tone_description(80)),
+    "tone_m4dbfs_history": (lambda: other_history(tone_bits(144), 16),
+                            tone_description(144) + ", the first 16 bits inverted"),
     "impulse_pair": (impulse_bits, "impulse, no seed, 24 symbols, a one at symbol 12"),
     "impulse_calibrate": (lambda: impulse_bits(276, (12, 266)),
                           "impulse, no seed, 276 symbols, ones at symbols 12 and 266"),
+}
+
+
+# Model records, written at build time: 16 flush symbols, 11 to fill the delay line, then
+# 65536 samples on exact bins of the record
+RECORD = 65536
+FLUSH = 16
+MODEL_SYMBOLS = FLUSH + 11 + RECORD
+RECORD_BIN = bpsdm.FS / RECORD
+LONG_TONE_FREQ = (RECORD // 4 + 83) * RECORD_BIN
+TWO_TONE_SEED = 20402
+TWO_TONE_LEVEL_DBFS = -10.0
+TWO_TONE_FREQS = ((RECORD // 4 - 57) * RECORD_BIN, (RECORD // 4 + 57) * RECORD_BIN)
+
+
+def two_tone_bits(symbols=MODEL_SYMBOLS, seed=TWO_TONE_SEED, startup=STARTUP):
+    samples = startup + symbols
+    u = (bpsdm.tone(samples, TWO_TONE_LEVEL_DBFS, TWO_TONE_FREQS[0], bpsdm.FS, 0.0)
+         + bpsdm.tone(samples, TWO_TONE_LEVEL_DBFS, TWO_TONE_FREQS[1], bpsdm.FS, 1.0))
+    stream = bpsdm.modulate(u, seed)[startup:]
+    return ((stream + 1) // 2).astype(int).tolist()
+
+
+MODEL_STREAMS = {
+    "tone_m4dbfs_model": (
+        lambda: tone_bits(MODEL_SYMBOLS, freq=LONG_TONE_FREQ),
+        f"bpsdm tone, seed {TONE_SEED}, {TONE_LEVEL_DBFS:g} dBFS, {LONG_TONE_FREQ / 1e6:.6f} MHz, "
+        f"phase {TONE_PHASE_DEG:g} deg, {STARTUP} start-up samples dropped, {MODEL_SYMBOLS} symbols"),
+    "two_tone_m10dbfs_model": (
+        two_tone_bits,
+        f"bpsdm two tones, seed {TWO_TONE_SEED}, {TWO_TONE_LEVEL_DBFS:g} dBFS each, "
+        f"{TWO_TONE_FREQS[0] / 1e6:.6f} and {TWO_TONE_FREQS[1] / 1e6:.6f} MHz, phases 0 and 1 rad, "
+        f"{STARTUP} start-up samples dropped, {MODEL_SYMBOLS} symbols"),
 }
 
 
@@ -118,7 +158,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the circuit benches' test streams.")
     parser.add_argument("--out", type=Path, default=CASES)
     parser.add_argument("--check", action="store_true", help="compare with the files on disk, write nothing")
+    parser.add_argument("--model", type=Path, help="write the model's long records in this folder as well")
     args = parser.parse_args(argv)
+
+    # Write the model's records, which are too long to commit
+    if args.model is not None:
+        args.model.mkdir(parents=True, exist_ok=True)
+        for name, (make, description) in MODEL_STREAMS.items():
+            bits = make()
+            path = args.model / f"{name}.bits"
+            path.write_text(bits_text(bits, description))
+            print(f"wrote {path} ({len(bits)} bits, {np.sum(bits)} ones)")
 
     stale = []
     for name, (make, description) in STREAMS.items():
