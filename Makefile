@@ -83,6 +83,8 @@ signoff: rtl extracted
 	    name=$$(basename $$config .toml); \
 	    test "$$(cat build/logs/$$name.status)" = 0 || { echo "signoff run $$config failed"; exit 1; }; \
 	done
+	@echo "== open items, signoff/pending"
+	@cat signoff/pending
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the specification, the locked limits and the plan. They worked concrete cases by hand (network solves, a behavioural modulator, the kit's matching data) and ran no circuit simulation. A second review of the plan added DR11, and a review of the first landing (its netlists, benches, controller, measurement code and the waveforms of a CI run) added DR12 to DR20. Each finding below names the test or run that covers it in this project, or says what it waits for. Run C is the CI run of this landing on 2026-12-20, described in the datasheet.
+The plan was reviewed before design by reviewers who had only the specification, the locked limits and the plan. They worked concrete cases by hand (network solves, a behavioural modulator, the kit's matching data) and ran no circuit simulation. A second review of the plan added DR11, and a review of the first landing (its netlists, benches, controller, measurement code and the waveforms of a CI run) added DR12 to DR20. Each finding below names the test or run that covers it in this project, or says what it waits for. Runs C and D are CI runs on 2026-12-20, described in the datasheet.
 
 The interleaved searches of DR19 change the calibration sequence of the plan. That change has not had a review of its own by reviewers outside the design yet.
 
@@ -18,7 +18,7 @@ The interleaved searches of DR19 change the calibration sequence of the plan. Th
      - high
      - Transistor records of 1.44 µs and 1.8 µs cost about 18 CPU minutes each at ss_cold, so CI with four corners, six mismatch samples and faults would take 85 to 120 minutes.
      - Records shortened, and the datapath-only ``transmit`` bench folded into ``whole`` (DR16). Each bench sets ``minutes``. Circuit faults aim at ``levels`` and a model row.
-     - The datasheet's cost table: analysis time of every bench at every corner and sample in run C, with the total.
+     - The datasheet's cost table: analysis time of every bench at every corner and sample in run D, with the total.
    * - DR2
      - high
      - At ff_cold Ru is 17 % low, so the 1 ohm references give 0.24 % FS of static-level deviation alone. Gaps in reachable D, 0.1 ohm rails and a trim at an end code push it past 0.3 %.
@@ -33,7 +33,7 @@ The interleaved searches of DR19 change the calibration sequence of the plan. Th
      - medium
      - The reference drop through 1 ohm follows the whole filter sum and gives -64 to -69 dBc of IM3, which other odd-order terms add to.
      - Every other IM3 term held under -72 dBc. The model solves the reference network for every symbol.
-     - Waits for the model (``im3`` row pending).
+     - ``model.im3_dbc`` at every corner and over six samples at tt in run D. ``make model-cases`` at tt: -62.9 dBc with the 1 ohm feeds and -70.2 dBc with them left out, against -74.1 dBc for the stream through ideal taps. The model's static levels read 0.190 and 0.248 %FS at tt and ff_cold (``model_levels``), beside 0.182 and 0.237 %FS from ``levels`` on transistors in run C.
    * - DR5
      - medium
      - 1.41 µm units give 1.0 to 1.4 % centre-pair mismatch at 3 sigma, and with a 2 mV comparator offset one search ends at a rail.
@@ -48,12 +48,12 @@ The interleaved searches of DR19 change the calibration sequence of the plan. Th
      - medium
      - An agreement window that starts with unknown bits in the delay line moves the carrier by up to 0.72 dB.
      - At least 16 flush symbols, and the model is fed the same preceding bits.
-     - Waits for the model (``agreement`` row pending).
+     - ``agreement`` at every corner in run D. ``make model-cases`` at tt with the flush bits inverted (``tests/cases/tone_m4dbfs_history``): the transistors' carrier falls from 230.4 to 181.4 mV, and the model's error moves from -0.020 to -0.011 dB, by 0.009 dB.
    * - DR8
      - low
      - The plan quoted the rejection at 120 MHz alone for the whole 120 to 140 MHz band.
      - The 30 dB stopband stretch row is not expected to be met.
-     - ``tools/coefficients.py`` prints the integrated rejection of the chosen set (5.2 dB). ``model.stopband_db`` waits for the model.
+     - ``tools/coefficients.py`` prints the integrated rejection of the chosen set (5.2 dB). ``model.stopband_db``, printed at every corner and sample in run D, is about 7 dB and stays in ``signoff/pending``.
    * - DR9
      - low
      - Driver gates of 10 to 15 pF put power at 30 to 38 mW, not under 30 mW.
@@ -63,17 +63,17 @@ The interleaved searches of DR19 change the calibration sequence of the plan. Th
      - medium
      - A modulator with its noise-transfer zeros inside the unit circle gives -61 dBc of IM3 before any circuit acts.
      - Zeros on the unit circle at fs/4, out-of-band gain near 1.5.
-     - ``tests/test_bpsdm.py``: two -10 dBFS tones through the ideal 12-tap filter, IM3 at most -72 dBc (measured -74.2 dBc).
+     - ``tests/test_bpsdm.py``: two -10 dBFS tones through the ideal 12-tap filter, IM3 at most -72 dBc (measured -74.2 dBc). The ``model`` bench prints ``im3_ideal_dbc``, the model's own two-tone stream through ideal taps, beside ``im3_dbc`` in every run (-74.1 dBc).
    * - DR11
      - high
      - The carrier, the mixing tone and the model agreement are required on extracted transistors, but the benches ran the schematic core.
      - The core is drawn (``layout/cuasdac_core.tcl``). ``signoff/cuasdac.toml`` gives it its layout, so ``whole``, ``calibrate`` and ``levels`` simulate its extraction, made in the same CI run, and fail when it is missing.
-     - ``carrier`` and ``mixing_tone`` on the extracted core in run C; ``core_carrier`` in ``signoff/cuasdac_core.toml``. The agreement waits for the model.
+     - ``carrier`` and ``mixing_tone`` on the extracted core in run C; ``core_carrier`` in ``signoff/cuasdac_core.toml``. ``agreement`` runs the schematic datapath on the extracted core and fails without it (run D).
    * - DR12
      - high
      - The pattern bit, launched on ``clk_cal``, can reach flops 5 and 6 inside their setup window at ss_cold, so the two taps read 1 together for a symbol and both searches rail.
      - The pattern bit is registered once on ``clkp`` in a ``dfxbp`` of the delay block, Q to flop 5 and Q_N to flop 6.
-     - ``whole.pair_equal_edges`` counts the clock edges with taps 5 and 6 equal while the pattern is loaded, at every corner, held at zero by the project row ``pattern_pair_complementary`` (0 of 223 edges in run C). The flow's timing of the crossing waits for the flow.
+     - ``whole.pair_equal_edges`` counts the clock edges with taps 5 and 6 equal while the pattern is loaded, at every corner, held at zero by the project row ``pattern_pair_complementary`` (0 of 223 edges in run C). The flow's constraints time ``pat`` and ``sce`` into the ``clkp`` domain with a 2.5 ns budget after ``clk_cal`` (``flow/cuasdac_cal.sdc``), and the routed controller meets every budget, with a worst setup slack of 0.174 ns at the slow corner in run D.
    * - DR13
      - high
      - A dead calibration passes: the six seeds' pre-trim mismatch is under the 0.3 % limit, and a stuck comparator gives codes 63 and 0 whose mean is 32.
@@ -83,7 +83,7 @@ The interleaved searches of DR19 change the calibration sequence of the plan. Th
      - medium
      - With no decoupling, the core's reference dips by 40 to 54 mV after each falling edge.
      - 102 stacked pairs of 30 µm MIM capacitors over the array and drivers, 0.37 nF between the core's rails.
-     - ``whole`` prints ``reference_dip_normal_mv`` and ``reference_dip_mixing_mv``. At tt on the schematic core, 54.7 and 61.3 mV without the capacitors and 4.95 and 4.15 mV with them (one-off ``signoff sim`` runs); 7.7 and 6.6 mV on the extracted core in run C. The model's charge per edge waits for the model.
+     - ``whole`` prints ``reference_dip_normal_mv`` and ``reference_dip_mixing_mv``. At tt on the schematic core, 54.7 and 61.3 mV without the capacitors and 4.95 and 4.15 mV with them (one-off ``signoff sim`` runs); 7.7 and 6.6 mV on the extracted core in run C. The model takes the charge per edge from the tap 6 run at each corner (63 fC a unit toggle at tt); with it set to zero the model's IM3 at tt moves by 0.006 dB (``make model-cases``), so its share of IM3 is negligible.
    * - DR15
      - high
      - The measurement tests missed 22 of 66 deliberate edits: the ratio command untested in either order, no window moved by a step, non-finite arguments printing a figure.
@@ -93,12 +93,12 @@ The interleaved searches of DR19 change the calibration sequence of the plan. Th
      - high
      - A CI run cost about 550 CPU minutes (87 minutes on 8 cores).
      - ``xtrtol=7`` in every run, KLU, ``gminsteps=0`` in ``levels``, a 200 ps step limit in ``whole``. Device bypass is used in the core bench only, because it blinds the comparator (``doc/notes/bypass-blinds-the-comparator.md``). Each transistor's fingers are merged in the simulated core netlist (``tools/merge_fingers.py``).
-     - The datasheet's cost table from run C.
+     - The datasheet's cost table from run D: 288 CPU minutes and 44.6 minutes on 8 cores, above the project's limits and listed in ``signoff/pending``, with the trials in ``doc/notes/ci-cost.md``.
    * - DR17
      - low
      - Power came from the datapath alone.
      - Power read in ``whole`` in mixing mode after calibration, with the comparator's bias switched off by ``cmp_en``.
-     - ``whole.power_mw`` at tt in run C with each supply's share. The controller's share waits for the flow's power report.
+     - ``whole.power_mw`` at tt in run C with each supply's share. The controller's share, 0.23 mW at tt from the flow's power report (run D), is quoted beside it as an estimate.
    * - DR18
      - low
      - The late-calibration check only echoed, and the carrier window was fixed whatever the calibration time.

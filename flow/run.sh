@@ -62,7 +62,7 @@ power=$(figure total_power "$work/typical.log")
 
 # Run the controller bench on the synthesised netlist
 echo "running the controller bench on $results/1_2_yosys.v"
-SIGNOFF_DIR=$work/gates sh tb/run_gates.sh "$results/1_2_yosys.v" > "$work/gates.out" 2>&1 \
+SIGNOFF_DIR=$work/gates sh tb/run_logic.sh "$results/1_2_yosys.v" > "$work/gates.out" 2>&1 \
     || { cat "$work/gates.out" >&2; fail "gate-level bench did not finish"; }
 grep -e 'FAIL' -e '^gate_' "$work/gates.out"
 

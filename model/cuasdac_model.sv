@@ -33,12 +33,11 @@ module cuasdac_model_core (
     real t_symbol;           // clock period, s
     real unit_volts;         // differential step of one unit, V
 
-    // State of the delay line, the tap latches and the last half symbol
+    // State of the delay line, the tap latches and the taps shown last
     bit [TAPS-1:0] flops;
     bit            pattern_bit;
     bit [TAPS-1:0] latched;
     bit [TAPS-1:0] shown;
-    real           slot_value;
     event          updated;
 
     // Read the parameter file named by +model_params=FILE
@@ -209,7 +208,6 @@ module cuasdac_model_core (
         solve_network(bits, trim, sink_p, sink_n);
         vp = node_p;
         vn = node_n;
-        slot_value = vp - vn + skew_area / t_slot;
         shown = bits;
         fork
             begin

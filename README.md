@@ -18,7 +18,7 @@ The filter taps are -1 2 5 -6 -9 9 9 -9 -6 5 2 -1 (K = 64, Ru = 3.2 kohm), a lea
 
 ## Results
 
-Every figure below comes from the CI run of this design on 2026-12-20 (`.ci/run` on a fresh clone, run C), with the core drawn and extracted and the other blocks as schematics. The datasheet (`doc/datasheet.md`) gives every corner.
+Every figure below comes from the CI run of this design on 2026-12-20 (`.ci/run` on a fresh clone, run D), with the core drawn and extracted and the other blocks as schematics, or from the real-number model where the row says so. The datasheet (`doc/datasheet.md`) gives every corner.
 
 | Row | Limit | Worst corner | Figure | Status |
 |---|---|---|---|---|
@@ -31,14 +31,17 @@ Every figure below comes from the CI run of this design on 2026-12-20 (`.ci/run`
 | `pair_mismatch`: centre pair after calibration, 6 samples | ≤ 0.3 % | sample 3 | 0.063 % | met |
 | `core_carrier`: schematic taps on the extracted core | ≥ 200 mV | ss_hot | 213.2 mV | met |
 | `logic_bench`, `logic_reset`: controller testbench in Icarus | 0 failures, 0 unknown outputs | | 0 and 0 | met |
-| `im3`, `agreement`, `sndr`, `stopband` (model) | | | not built | pending |
-| `flow_routing`, `flow_setup`, `flow_hold` | | | not built | pending |
+| `im3`: two -10 dBFS tones after trim, 6 samples and 4 corners | ≤ -60 dBc, model | tt sample 1 | -62.5 dBc (-61.6 dBc at ss_cold and ff_cold) | met |
+| `agreement`: model carrier less transistors' | ±0.3 dB, extracted | ss_cold | -0.069 dB | met |
+| `sndr`: SNDR over 98 to 102 MHz | ≥ 55 dB, model, stretch | ss_cold | 54.6 dB (58.6 to 62.8 dB elsewhere) | missed, printed |
+| `stopband`: 120 to 140 MHz below the unfiltered stream | ≥ 30 dB, model, stretch | every corner | 7.1 dB | missed, printed |
+| `flow_routing`, `flow_setup`, `flow_hold`: controller on sky130hd | 0 violations, slack ≥ 0 at slow and fast, 5 % derate | | 0, 0.174 ns and 0.114 ns | met |
 
-The project adds rows of its own: `cal_fail` is 0 and taps 5 and 6 never read the same bit under the calibration pattern at any corner, the compared pattern reaches the drivers at least 14.5 ns before the strobe, the trim's middle step stays positive, and the centre pair after calibration is held to 0.1 %. `signoff/cuasdac_core.toml` ends in SIGNOFF PASS: DRC clean, LVS matched, the carrier and both reference rails met, and the planted layout fault caught. `signoff/cuasdac.toml` ends in SIGNOFF OPEN, because the model and the controller's flow stand in `signoff/pending`.
+The project adds rows of its own: `cal_fail` is 0 and taps 5 and 6 never read the same bit under the calibration pattern at any corner, the compared pattern reaches the drivers at least 14.5 ns before the strobe, the trim's middle step stays positive, and the centre pair after calibration is held to 0.1 %. The controller testbench also passes on the synthesised netlist with the kit's cell models. `signoff/cuasdac_core.toml` ends in SIGNOFF PASS: DRC clean, LVS matched, the carrier and both reference rails met, and the planted layout fault caught. `signoff/cuasdac.toml` ends in SIGNOFF PASS, with its logic fault and two circuit faults caught (a tap predriver gate on the wrong node fails `static_levels`, and a predriver pfet left at one finger fails `im3`). The stretch rows gate nothing, and they stand in `signoff/pending` with the cost of CI, which is above the project's limits.
 
 ## Running it
 
-This project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It judges every row of the specification from the project's own benches and the drawn core's DRC, LVS and extraction. Only a run whose last line reads SIGNOFF PASS is signed off. It also needs ngspice 45 with XSPICE and `d_cosim`, Icarus Verilog 13, Magic, the SKY130 PDK under `$PDK_ROOT`, GNU make and Python 3. The Python packages (numpy, pytest, matplotlib, klayout) are installed by the make targets.
+This project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It judges every row of the specification from the project's own benches and the drawn core's DRC, LVS and extraction. Only a run whose last line reads SIGNOFF PASS is signed off. It also needs ngspice 45 with XSPICE and `d_cosim`, Icarus Verilog 13, Magic, OpenROAD with Yosys and OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), the SKY130 PDK under `$PDK_ROOT`, GNU make and Python 3. The Python packages (numpy, pytest, matplotlib, klayout) are installed by the make targets.
 
 Run the whole macro at tt (reset, calibration, then a -4 dBFS stream in both modes), which prints the calibration time and the carrier and writes `build/whole_spectrum.png`:
 
@@ -52,7 +55,9 @@ Build everything from source (the controller, the drawn core and its extraction)
 make test
 ```
 
-`make test` took 33 minutes on 8 cores in run C, with 226 CPU minutes of ngspice analysis, most of it in the transistor runs of `whole` and `calibrate`. While you work on one block, run one bench at one corner, for example `signoff sim signoff/cuasdac.toml levels --corner tt`. Longer runs stay outside CI and are recorded in the datasheet: `make comparator` (decision, noise, step response and offset over 30 samples), `make trim-sweep` (all 64 trim codes), `make mismatch` (200 draws of the centre pair) and `make crossed` (each block's shortest bench at the crossed corners of `corners/crossed.toml`).
+`make test` took 44.6 minutes on 8 cores in run D, with 288 CPU minutes of ngspice analysis, most of it in the transistor runs of `whole` and `calibrate`. Both are above the project's limits (35 minutes and 200 CPU minutes) and stand in `signoff/pending`. While you work on one block, run one bench at one corner, for example `signoff sim signoff/cuasdac.toml levels --corner tt`. Longer runs stay outside CI and are recorded in the datasheet: `make comparator` (decision, noise, step response and offset over 30 samples), `make trim-sweep` (all 64 trim codes), `make mismatch` (200 draws of the centre pair), `make crossed` (each block's shortest bench at the crossed corners of `corners/crossed.toml`), `make noise` (output noise from `.noise` at four corners) and `make model-cases` (the model's design-review cases at tt).
+
+To use the model in your own simulation, compile `model/cuasdac_model.sv` with `rtl/cuasdac_cal.sv` and pass `+model_params=FILE`, a parameter file written by `tools/model_params.py` (the datasheet's section on the model lists the parameters).
 
 ## Layout of the project
 
@@ -60,9 +65,10 @@ make test
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the top `cuasdac.spice` |
 | `layout/` | the Magic script that draws the core |
-| `rtl/`, `tb/` | the calibration controller, its `d_cosim` wrapper and its self-checking testbench |
-| `model/` | the bandpass sigma-delta modulator |
-| `benches/` | the ngspice decks that `signoff` runs |
+| `rtl/`, `tb/` | the calibration controller, its `d_cosim` wrapper, its self-checking testbench and the model's record testbench |
+| `model/` | the real-number model of the macro and the bandpass sigma-delta modulator |
+| `flow/` | the controller's OpenROAD configuration, constraints and flow script |
+| `benches/` | the ngspice decks that `signoff` runs, and the model and agreement commands with their block decks |
 | `tools/` | coefficient design, stream writer, measurements, rail resistance, finger merge and plots |
 | `tests/` | tests of the tools and the modulator, the co-simulation port map, the planted faults, and `cases/` with the committed streams |
 | `signoff/` | the two configurations, the copies of the locked limits and `pending` |

@@ -1,8 +1,8 @@
 # cuasdac datasheet
 
-cuasdac converts a one-bit bandpass sigma-delta stream at 400 MS/s into a differential carrier at 100 MHz, or at 300 MHz in mixing mode, into a 100 ohm load. A 12-tap semi-digital FIR filter is built from voltage-mode tap cells. Each tap retimes its bit, optionally mixes it with the clock, and switches a CMOS driver between Vref+ and Vref-. The driver feeds |h| res_high_po units of 3.2 kohm to `outp` or `outn`, and negative taps swap the two sides, so each output sees 64 units in parallel (50 ohm) at every code. After reset the macro measures the weight of tap 5 against tap 6 with its own comparator and sets a 6-bit trim on tap 5.
+cuasdac converts a one-bit bandpass sigma-delta stream at 400 MS/s into a differential carrier at 100 MHz, or at 300 MHz in mixing mode, into a 100 ohm load. A 12-tap semi-digital FIR filter is built from voltage-mode tap cells. Each tap retimes its bit, optionally mixes it with the clock, and switches a CMOS driver between Vref+ and Vref-. The driver feeds |h| res_high_po units of 3.2 kohm to `outp` or `outn`, and negative taps swap the two sides, so each output sees 64 units in parallel (50 ohm) at every code. After reset the macro measures the weight of tap 5 against tap 6 with its own comparator and sets a 6-bit trim on tap 5. A real-number SystemVerilog model of the macro, with the controller's own RTL inside, serves as its view in a chip-level simulation and carries the records that are too long for transistors.
 
-Unless a figure says otherwise, it comes from the CI run of this design on 2026-12-20 (`.ci/run` on a fresh clone, run C), with the core drawn and extracted and every other block as a schematic (transistors with junction areas and estimated wire loads). Figures from runs outside CI name their make target or deck. Nothing here comes from the real-number model, which is not written yet.
+Unless a figure says otherwise, it comes from the CI run of this design on 2026-12-20 (`.ci/run` on a fresh clone of commit c1ea51c, run D), with the core drawn and extracted and every other block as a schematic (transistors with junction areas and estimated wire loads). No circuit changed between the previous CI run (run C) and run D, and every transistor figure of run D equals run C's to the digits printed. The model's figures come from the model, with its parameters taken from block runs of the extracted core and the schematic taps at the same corner. Figures from runs outside CI name their make target or deck.
 
 ## Pins
 
@@ -52,7 +52,7 @@ The trim is an R-2R ladder of unit resistors on each side. It joins the output t
 
 ## Performance
 
-Run C, with the core extracted. The carrier rows need the extracted core, and here every bench that contains the core simulates its extraction. Every row at every corner is met.
+Run D, with the core extracted. The carrier rows need the extracted core, and here every bench that contains the core simulates its extraction. Every row at every corner is met. `signoff run` ends in SIGNOFF PASS for both configurations, and the two stretch rows that are missed (`sndr` at ss_cold and `stopband` everywhere) are printed and listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -70,13 +70,13 @@ Run C, with the core extracted. The carrier rows need the extracted core, and he
 | trim step from code 31 to 32, `trim.middle_step_uv` | > 0 | 71.7 µV | 60.8 µV | 64.3 µV | 79.4 µV |
 | carrier, schematic datapath on the extracted core, `core.carrier_mv` | ≥ 200 mV | 230.4 mV | 219.7 mV | 213.2 mV | 250.5 mV |
 
-Vref- is 0 V, so it delivers no power. The controller's own power is not in these figures, because it runs in `d_cosim`. The static-level deviation at ff_cold agrees with the network solve of `tools/coefficients.py` (0.254 %FS with 0.03 ohm rails and ideal switches).
+Vref- is 0 V, so it delivers no power. The controller's own power is not in these figures, because it runs in `d_cosim`. The flow's power report of the routed controller at tt (ss, ff and tt Liberty of sky130_fd_sc_hd, inputs toggling 0.1 times a `clk_cal` period) gives 0.23 mW, an estimate that brings the total at tt to about 30.1 mW (run D). The static-level deviation at ff_cold agrees with the network solve of `tools/coefficients.py` (0.254 %FS with 0.03 ohm rails and ideal switches).
 
 The deepest dip of the core's reference below its mean (`whole.reference_dip_normal_mv` and `whole.reference_dip_mixing_mv`, Vref+ less Vref- at the core over each 64-symbol window) is 7.7 and 6.6 mV at tt, 5.1 and 4.4 mV at ss_cold, 6.6 and 5.9 mV at ss_hot and 8.8 and 7.5 mV at ff_cold. The decoupling takes out the edge dips, which reach 54.7 and 61.3 mV without it (a one-off `signoff sim` of `whole` at tt on the schematic core, with the capacitors removed) against 4.95 and 4.15 mV with it on the same schematic core. What remains follows the code through the two 1 ohm feeds, and the extracted core adds the charge that its driver wiring couples into the rails at each edge.
 
 ### Calibration over mismatch
 
-The six fixed-seed mismatch samples at tt (`calibrate`, run C). Each level is read in the last nanosecond of an output symbol as a single one passes through the delay line, once in reset (trim at 32) and once after `cal_done`.
+The six fixed-seed mismatch samples at tt (`calibrate`, run C, and run D gave the same figures). Each level is read in the last nanosecond of an output symbol as a single one passes through the delay line, once in reset (trim at 32) and once after `cal_done`.
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 |
 |---|---|---|---|---|---|---|
@@ -86,6 +86,122 @@ The six fixed-seed mismatch samples at tt (`calibrate`, run C). Each level is re
 | after calibration | -0.014 % | -0.022 % | -0.063 % | 0.008 % | 0.004 % | -0.023 % |
 
 `pair_mismatch_pct` is at most 0.063 %, within both the specification's 0.3 % and the project's 0.1 %, and every sample starts above 0.1 %, so a calibration that did nothing would fail the project's row in all six. No search ended at code 0 or 63. The merged drivers of the simulated core take one mismatch draw per driver, sized for one finger, as the schematic's `m` does, so the driver part of these pre-trim figures is larger than a drawn driver of many fingers would give.
+
+## Real-number model
+
+`model/cuasdac_model.sv` is the macro's view for a chip-level simulation. Its module `cuasdac_model` has the macro's pins, with `outp` and `outn` as `real` volts, and holds the calibration controller's own RTL (`rtl/cuasdac_cal.sv`), a divide-by-8 for `clk_cal`, a behavioural comparator and the resistor network of the taps. Compile it with the controller and give it a parameter file:
+
+```
+iverilog -g2012 -o sim your_top.sv model/cuasdac_model.sv rtl/cuasdac_cal.sv
+vvp -n sim +model_params=model.params
+```
+
+The parameter file holds one `name value` line a parameter. `tools/model_params.py fit` writes it from the block runs of one corner or mismatch sample, and `tests/cases/model_nominal.params` holds hand values at tt for a quick start. `tests/test_model.py` drives the model with those values through reset, calibration and both modes: it checks the impulse response against the static formula tap by tap, the trim code against a tap 5 made 1 % heavy or light, the cancellation of a ±2 mV comparator offset, `cal_fail` for an offset beyond the trim range, the half-period flip of mixing mode, and the size and sign of both edge terms.
+
+At every falling clock edge, and in mixing mode at every rising edge too, the model solves four nodes: `outp`, `outn` and the core's Vref+ and Vref- nodes. Each tap has two legs. A leg at Vref+ joins its output to the Vref+ node through `g_high` (its units in series with the driver's pfet), and a leg at Vref- joins it to the Vref- node through `g_low`. Each trim ladder is a Thevenin source of conductance `g_trim` whose voltage divides the two reference nodes by the share of its bits at Vref+, code/64 or (63 - code)/64 with tap 5's bit. The reference nodes reach their sources through `r_feed_p` and `r_feed_n`, the 1 ohm feeds plus the rail estimate, and the outputs are joined by the 100 ohm load. Every tap that toggles on an edge draws `q_edge_p` and `q_edge_n` a unit from the reference nodes, spread over the time until the next edge, and moves the output's area by -sign × units × (one unit's step) × `t_skew`/2. The outputs change `t_edge` after the clock edge. The edge terms assume the 2.5 ns period of a 400 MHz clock.
+
+| Parameter | Meaning | Block run (deck) |
+|---|---|---|
+| `g_high_Ka`, `g_low_Ka`, `g_high_Kb`, `g_low_Kb` | each leg's conductance from Vref+ and from Vref-, tap K, side a or b | `benches/model_legs.sp`: the extracted core with outputs held at 0.3 and 0.9 V, each tap set to 1 in turn, trim at codes 0 and 63 |
+| `g_trim` | trim ladder, one side | the same, from the change of tap 5's step between codes 0 and 63 |
+| `t_edge`, `t_skew` | clock edge to the differential step, and a turn to 1 less a turn to 0 | `benches/model_edges.sp`: clock buffer, tap 6 and the extracted core, areas of both steps against their final levels |
+| `q_edge_p`, `q_edge_n` | charge drawn from each reference a unit toggle | the same, source currents through the 1 ohm feeds |
+| `r_feed_p`, `r_feed_n` | 1 ohm plus the rail estimate | `rrailp` and `rrailn` of `cells/cuasdac.spice` |
+| `comp_offset`, `comp_noise` | comparator offset and input noise, drawn each decision from a seeded normal source | `benches/comp_offset.sp` (bisection) and `benches/comp_noise.sp` (`.noise` estimate) |
+
+The `model` bench (`benches/model.sh`) makes these block runs at each corner and mismatch sample, writes the parameters, and runs `tb/model_record_tb.sv`. That testbench releases reset, lets the model calibrate with the controller, and then plays 65563 symbols of a stream from `model/bpsdm.py`, written at build time by `tools/streams.py` (`make streams`): two -10 dBFS tones at 99.652 and 100.348 MHz, then one -4 dBFS tone at 100.507 MHz. After 16 flush symbols and 11 more that fill the delay line, it records 65536 outputs, one a symbol. The tone sits 0.5 MHz off 100 MHz, because the third harmonic of a tone at exactly fs/4 aliases onto the tone itself. `tools/measure.py model` then prints:
+
+| Figure | Definition |
+|---|---|
+| `im3_dbc` | worst third-order product of the two tones against its nearer tone, Hann window |
+| `im3_ideal_dbc` | the same stream through ideal taps, the stream's own floor |
+| `sndr_db` | tone over noise and distortion from 98 to 102 MHz |
+| `sndr_wide_db` | the same from 96 to 104 MHz |
+| `stopband_db` | noise from 120 to 140 MHz relative to the tone, the unfiltered stream less the model's output |
+
+The `agreement` bench (`benches/agreement.sh`) runs the `core` deck, the schematic datapath on the extracted core with 16 flush and 64 symbols of a -4 dBFS stream at trim code 32, makes the leg and edge runs, and plays the same bits, from the first, through the model's network at code 32. It prints the carrier of each over the same 16 periods and `carrier_error_db`, the model's less the transistors'.
+
+### Model results
+
+Run D, model with parameters from the extracted core and schematic taps at each corner:
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| IM3 of two -10 dBFS tones, `model.im3_dbc` | ≤ -60 dBc | -62.9 dBc | -61.6 dBc | -63.7 dBc | -61.6 dBc |
+| the same stream through ideal taps, `model.im3_ideal_dbc` | | -74.1 dBc | -74.1 dBc | -74.1 dBc | -74.1 dBc |
+| SNDR over 98 to 102 MHz, `model.sndr_db` | ≥ 55 dB (stretch) | 60.3 dB | 54.6 dB | 59.0 dB | 60.9 dB |
+| SNDR over 96 to 104 MHz, `model.sndr_wide_db` | | 48.0 dB | 46.8 dB | 47.8 dB | 48.1 dB |
+| shaped noise from 120 to 140 MHz, `model.stopband_db` | ≥ 30 dB (stretch) | 7.10 dB | 7.11 dB | 7.11 dB | 7.10 dB |
+| trim code after the model's calibration | | 32 | 31 | 32 | 31 |
+| model less transistors, `agreement.carrier_error_db` | ±0.3 dB | -0.020 dB | -0.069 dB | -0.040 dB | -0.017 dB |
+| carrier on transistors, `agreement.carrier_mv` | | 230.4 mV | 219.7 mV | 213.2 mV | 250.5 mV |
+| carrier of the model, `agreement.carrier_model_mv` | | 229.9 mV | 217.9 mV | 212.2 mV | 250.1 mV |
+
+The six fixed-seed mismatch samples at tt, each with its own block runs:
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|
+| `model.im3_dbc` | -62.5 dBc | -63.8 dBc | -62.7 dBc | -63.2 dBc | -63.0 dBc | -62.7 dBc |
+| `model.sndr_db` | 58.6 dB | 62.8 dB | 59.7 dB | 61.3 dB | 60.6 dB | 59.7 dB |
+| `model.stopband_db` | 7.11 dB | 7.10 dB | 7.10 dB | 7.11 dB | 7.10 dB | 7.10 dB |
+| comparator offset from its block run | -0.516 mV | 0.021 mV | 0.187 mV | 0.121 mV | -0.189 mV | -0.250 mV |
+| trim code | 32 | 30 | 32 | 33 | 32 | 34 |
+
+The worst IM3 of the mismatch set is -62.5 dBc, 2.5 dB inside the limit, and the worst over the corners is -61.6 dBc at ss_cold and ff_cold. Most of it is the reference drop of DR4: with the 1 ohm feeds left out the model gives -70.2 dBc at tt. The SNDR over 98 to 102 MHz is limited by the circuit's third-order terms, because the tone's third harmonic aliases to 98.48 MHz inside the band; the modulator alone gives 63.2 dB. Twelve taps remove only about 7 dB of shaped noise between 120 and 140 MHz, so the stopband goal is not met, as the plan's review expected (DR8).
+
+Parameters taken from the block runs of run D:
+
+| Parameter | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| `t_edge`, clock edge to the differential step | 0.688 ns | 0.971 ns | 0.937 ns | 0.521 ns |
+| `t_skew`, turn to 1 less turn to 0 | -10.2 ps | -26.1 ps | -13.6 ps | -7.7 ps |
+| `q_edge_p`, charge from Vref+ a unit toggle | 63 fC | 43 fC | 59 fC | 63 fC |
+| `comp_noise`, comparator input noise (estimate) | 85 µV | 69 µV | 98 µV | 72 µV |
+| leg fit residual, base currents of the leg run against the fitted legs | 7.4 µA | 27.6 µA | 3.8 µA | 15.9 µA |
+
+The leg fit residual is the largest difference between a measured side current of the leg run (about 5.8 mA) and the one that the fitted conductances give. It is the drivers' on-resistance moving with their drain voltage, which the model's fixed conductances leave out, and it is at most 0.5 % of the side current (ss_cold).
+
+### Design-review cases of the model
+
+`make model-cases` runs these at tt on commit c1ea51c, outside CI:
+
+| Case | Figure | Result |
+|---|---|---|
+| IM3 with the 1 ohm feeds (DR4) | `model.im3_dbc` | -62.9 dBc |
+| IM3 with the feeds left out, rails kept (DR4) | `model.im3_dbc`, `MODEL_FEED=0` | -70.2 dBc |
+| IM3 of the stream through ideal taps (DR10) | `model.im3_ideal_dbc` | -74.1 dBc |
+| IM3 without the edge charge (DR14) | `model.im3_dbc`, `MODEL_CHARGE=0` | -62.9 dBc, 0.006 dB from the case with it |
+| static levels of the model at tt and ff_cold (DR4) | `model_levels.model_inl_pct` | 0.190 and 0.248 %FS, beside 0.182 and 0.237 %FS from `levels` |
+| agreement after two different pasts (DR7) | `agreement.carrier_error_db` | -0.020 dB, and -0.011 dB with the 16 flush bits inverted (the transistors' carrier 181.4 mV there) |
+
+The agreement moves by 0.009 dB between the two pasts, within the 0.02 dB that DR7 asks for, although the transistors' carrier moves by 2.1 dB, because the first 11 symbols of the window still hold flush bits.
+
+## Output noise
+
+`make noise` estimates the thermal noise at the output with `.noise` (`benches/noise.sp`) on the schematic core, with the taps held at pattern A (D = 32), the 1 ohm feeds and the 100 ohm load, whose own noise is included. These figures are estimates. ngspice has no periodic noise analysis, so noise folded by the switching and the clock's jitter is not in them.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| noise density at 100 MHz | 0.92 nV/√Hz | 0.83 nV/√Hz | 1.04 nV/√Hz | 0.77 nV/√Hz |
+| noise over 98 to 102 MHz | 1.83 µV rms | 1.66 µV rms | 2.08 µV rms | 1.54 µV rms |
+| SNR of a -10 dBFS tone over 98 to 102 MHz | 97.3 dB | 98.2 dB | 96.2 dB | 98.8 dB |
+
+The density is the 4kT noise of about 103 ohm across both sides (64 units and their drivers a side) in parallel with the load, which gives about half of it (0.917 nV/√Hz by hand at tt). Even at ss_hot the thermal SNR is about 40 dB above the 55 dB SNDR goal, so resistor noise takes less than 0.001 dB from the SNDR, which the modulator's shaped quantization noise and the circuit's distortion set. The kit's fixed-width `sky130_fd_pr__res_high_po_2p85`, which the extraction names, is a wrapper of the generic model in the models that signoff loads and makes the same noise: the extracted core gave 0.9157 nV/√Hz against 0.9159 on the schematic in a one-off run at tt.
+
+## Controller implementation
+
+`flow/run.sh` takes `rtl/cuasdac_cal.sv` through the kit's stock OpenROAD flow on sky130hd (`flow/config.mk`, `flow/cuasdac_cal.sdc`), repairing the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, and then times the routed design at each corner on its own in OpenROAD with a 5 % derate. `clk_cal` is 50 MHz. `pat`, `sce`, `strobe` and `cmp_en` must settle within 2.5 ns of the rising edge and `trim`, `cal_done`, `cal_fail`, `mix` and `sample` within 2.5 ns of the falling edge, so that the pattern flop and the delay line take them on the second `clkp` edge (DR12). The flow bench also runs the controller testbench on the synthesised netlist with the kit's functional cell models.
+
+| Figure | Run D |
+|---|---|
+| `flow.route_violations` | 0 |
+| `flow.setup_slack_ns`, worst of slow and fast | 0.174 ns (slow corner, the `trim[5]` flop to its output) |
+| `flow.hold_slack_ns`, worst of slow and fast | 0.114 ns (fast corner, the reset synchroniser) |
+| `flow.gate_failures`, `flow.gate_unknown_outputs` | 0 and 0 |
+| standard cells after synthesis | 193 (2306 µm²) |
+| power at tt, estimate from the flow's report | 0.23 mW |
+
+The gate-level bench runs the flops in zero time, as the RTL does, because the testbench checks that the trim moves exactly on a falling edge (`doc/notes/flow-gate-bench-delays.md`).
 
 ## Drawn core
 
@@ -109,7 +225,7 @@ The extraction keeps capacitance only, so the rails' resistance, computed from t
 
 ## Runs outside CI
 
-These runs are make targets, each run once on this design after run C, with the drawn core extracted where the bench contains it.
+These runs are make targets, each run once on this design after run C, with the drawn core extracted where the bench contains it. No circuit changed after them.
 
 ### Crossed corners
 
@@ -178,28 +294,39 @@ In the calibration loop the compared pattern reaches tap 5's drivers 14.5 to 15.
 
 ## Simulation cost
 
-Every ngspice run uses one thread. The table gives ngspice's own analysis time from each log of run C, where up to eight runs of `signoff/cuasdac.toml` and the runs of `signoff/cuasdac_core.toml` shared the eight cores, so each is longer than the same run alone.
+Every ngspice run uses one thread. The table gives ngspice's own analysis time from each log of run D, where up to eight runs of `signoff/cuasdac.toml` and the runs of `signoff/cuasdac_core.toml` shared the eight cores, so each is longer than the same run alone. For the command benches it is the sum over their block runs.
 
 | Bench | Length | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| `whole` | reset, calibration, 16 + 64 + 64 symbols | 1514 s | 1493 s | 1402 s | 1840 s |
-| `calibrate`, six samples at tt | reset, calibration, two ones | 978, 967, 988, 917, 803 and 766 s | | | |
-| `levels` | 65 operating points | 37 s | 35 s | 40 s | 179 s |
-| `trim` | 12 operating points | 2 s | 3 s | 3 s | 44 s |
-| `core` | 16 + 64 symbols | 372 s | 372 s | 354 s | 436 s |
+| `whole` | reset, calibration, 16 + 64 + 64 symbols | 1722 s | 1775 s | 1583 s | 2195 s |
+| `calibrate`, six samples at tt | reset, calibration, two ones | 1069, 1056, 1093, 976, 1105 and 1035 s | | | |
+| `agreement` | 16 + 64 symbols, leg and edge runs | 303 s | 285 s | 262 s | 345 s |
+| `model`, corner runs | leg, edge and comparator runs | 19 s | 19 s | 19 s | 24 s |
+| `model`, six samples at tt | the same | 18 to 21 s each, 116 s in all | | | |
+| `levels` | 65 operating points | 35 s | 32 s | 42 s | 200 s |
+| `trim` | 12 operating points | 4 s | 4 s | 5 s | 69 s |
+| `core` (`signoff/cuasdac_core.toml`) | 16 + 64 symbols | 416 s | 393 s | 325 s | 471 s |
+| fault on `static_levels` | `levels` at four corners | 26 s | 28 s | 23 s | 100 s |
+| fault on `im3` | `model` block runs, six samples at tt | 113 s in all | | | |
 
-The total is 13,546 s, 226 CPU minutes, above the 200 CPU minutes that the project aims at. The whole CI run took 2002 s (33.4 minutes) on 8 cores, within the 35 minutes allowed. Of the cost, `whole` and `calibrate` take 86 %. On a 2-core machine the same work would take about two hours.
+The total is 17,289 s of ngspice analysis, 288 CPU minutes. The model's Icarus runs add about 4 CPU minutes (two records of 65563 symbols a run, about 8 s each) and the controller's flow about 4 (246 s of user and system time in its stages). The whole CI run took 2674 s (44.6 minutes) on 8 cores. Both figures are above the project's limits, 35 minutes on 8 cores and 200 CPU minutes, and stand in `signoff/pending`. On a 2-core machine the same work would take about two and a half hours, beyond the 120 minutes at which CI stops. `whole` and `calibrate` take 79 % of the analysis time, and they cannot use device bypass, which blinds the comparator (`doc/notes/bypass-blinds-the-comparator.md`). The trials made to cut that cost are listed in `doc/notes/ci-cost.md`.
 
 ## Plots
 
-The spectrum is of `outp - outn` over the 64 normal-mode symbols after calibration in the `whole` run at tt of run C, drawn by `tools/plot_spectrum.py`.
+The spectrum is of `outp - outn` over the 64 normal-mode symbols after calibration in the `whole` run at tt of run C (extracted core), drawn by `tools/plot_spectrum.py`. Run D gave the same record.
 
 ![Spectrum of the whole macro after calibration at tt](whole_spectrum.png)
 
-The static-level deviations are those of the `levels` runs of run C at the four corners, drawn by `tools/plot_levels.py`.
+The static-level deviations are those of the `levels` runs of run C at the four corners (extracted core), drawn by `tools/plot_levels.py`.
 
 ![Static level deviation](levels.png)
 
+The two model spectra are those of the `model` run at tt of run D, drawn by `tools/plot_model.py` with a Hann window, 0 dBFS being a 0.6 V peak sine at the output. The first shows the two -10 dBFS tones and their third-order products at 98.96 and 101.04 MHz. The second shows the -4 dBFS tone over the whole band with the SNDR band (98 to 102 MHz) and the stopband (120 to 140 MHz) shaded.
+
+![Two-tone spectrum of the model at tt](model_two_tone.png)
+
+![Spectrum of the model at tt, -4 dBFS tone](model_spectrum.png)
+
 ## Open items
 
-`signoff/pending` lists every figure that is not met and every part that is not built yet: the real-number model and its rows (`im3`, `agreement`, `sndr`, `stopband`), the controller's OpenROAD flow, and the two circuit faults. The simulation cost of CI is above its 200 CPU-minute aim.
+`signoff/pending` lists what is not met, with its figure: the two stretch rows of the model (`sndr` at ss_cold and `stopband` at every corner), and the cost of CI, whose wall time and CPU minutes are above the project's limits (see Simulation cost).

@@ -1,0 +1,16 @@
+# Cost of a CI run
+
+Run D (`.ci/run` on a fresh clone of commit c1ea51c) took 44.6 minutes on 8 cores and 288 CPU minutes of ngspice analysis, against 35 minutes and 200 CPU minutes. Run C, before the model, the agreement and the flow were added, took 33.4 minutes and 226 CPU minutes. `whole` (four corners) and `calibrate` (six samples) are 79 % of the analysis time. They simulate every block on transistors with a 400 MHz clock for about 1 µs, because calibration alone takes 620 ns, and the ten runs of 1000 to 2200 s each on eight workers set the wall time.
+
+Trials, each on the benches named, with what it gave:
+
+| Trial | Result | Kept |
+|---|---|---|
+| `set xtrtol=7` in every run, against the trtol of 1 that an XSPICE instance forces | half the time points of `whole` | yes |
+| `.options bypass=1` | a third less time in the datapath, but the comparator missed microvolt steps and the calibration ended 0.24 and 0.50 % off (`bypass-blinds-the-comparator.md`) | in the core-only decks |
+| 200 ps step limit in `whole` | adopted in an earlier landing | yes |
+| fingers merged in the extracted core (`tools/merge_fingers.py`) | `core` at tt from 395 to 213 s | yes |
+| 200 ps step limit in the agreement's `core` deck, one run at tt | 170.1 s against 175.4 s, the carrier unchanged (230.42 mV) | no, too little |
+| `set xtrtol=14` in `whole` and `calibrate` (`signoff sim` of a copy of the configuration, tt samples) | 18,300 to 19,700 time points in `calibrate` against 21,500 to 22,800 in run D, the same analysis time (1040 to 1122 s), and the centre pair after calibration moved by up to 0.07 percentage points (sample 4: 0.075 against 0.008 %) | no |
+
+The remaining ways to cut the cost change the design or the plan: a faster calibration clock, which the divide-by-8 sets, or a shorter `whole` bench. The figures stand in `signoff/pending` as `ci_wall_minutes` and `ci_cpu_minutes`.
