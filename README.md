@@ -18,7 +18,7 @@ The filter taps are -1 2 5 -6 -9 9 9 -9 -6 5 2 -1 (K = 64, Ru = 3.2 kohm), a lea
 
 ## Results
 
-Every figure below comes from the CI run of this design on 2026-12-20 (`.ci/run` on a fresh clone, run D), with the core drawn and extracted and the other blocks as schematics, or from the real-number model where the row says so. The datasheet (`doc/datasheet.md`) gives every corner.
+Every figure below comes from the CI runs of this design on 2026-12-20 (`.ci/run` on a fresh clone, runs D and E, which gave the same figures), with the core drawn and extracted and the other blocks as schematics, or from the real-number model where the row says so. The datasheet (`doc/datasheet.md`) gives every corner.
 
 | Row | Limit | Worst corner | Figure | Status |
 |---|---|---|---|---|
@@ -37,7 +37,7 @@ Every figure below comes from the CI run of this design on 2026-12-20 (`.ci/run`
 | `stopband`: 120 to 140 MHz below the unfiltered stream | ≥ 30 dB, model, stretch | every corner | 7.1 dB | missed, printed |
 | `flow_routing`, `flow_setup`, `flow_hold`: controller on sky130hd | 0 violations, slack ≥ 0 at slow and fast, 5 % derate | | 0, 0.174 ns and 0.114 ns | met |
 
-The project adds rows of its own: `cal_fail` is 0 and taps 5 and 6 never read the same bit under the calibration pattern at any corner, the compared pattern reaches the drivers at least 14.5 ns before the strobe, the trim's middle step stays positive, and the centre pair after calibration is held to 0.1 %. The controller testbench also passes on the synthesised netlist with the kit's cell models. `signoff/cuasdac_core.toml` ends in SIGNOFF PASS: DRC clean, LVS matched, the carrier and both reference rails met, and the planted layout fault caught. `signoff/cuasdac.toml` ends in SIGNOFF PASS, with its logic fault and two circuit faults caught (a tap predriver gate on the wrong node fails `static_levels`, and a predriver pfet left at one finger fails `im3`). The stretch rows gate nothing, and they stand in `signoff/pending` with the cost of CI, which is above the project's limits.
+The project adds rows of its own: `cal_fail` is 0 and taps 5 and 6 never read the same bit under the calibration pattern at any corner, the compared pattern reaches the drivers at least 14.5 ns before the strobe, the trim's middle step stays positive, and the centre pair after calibration is held to 0.1 %. The controller testbench also passes on the synthesised netlist with the kit's cell models. `signoff/cuasdac_core.toml` ends in SIGNOFF PASS: DRC clean, LVS matched, the carrier and both reference rails met, and the planted layout fault caught. `signoff/cuasdac.toml` ends in SIGNOFF PASS, with its logic fault and two circuit faults caught (a tap predriver gate on the wrong node fails `static_levels`, and a predriver pfet left at one finger fails `im3`). The stretch rows gate nothing, and they stand in `signoff/pending` with the cost of CI.
 
 ## Running it
 
@@ -55,7 +55,7 @@ Build everything from source (the controller, the drawn core and its extraction)
 make test
 ```
 
-`make test` took 44.6 minutes on 8 cores in run D, with 288 CPU minutes of ngspice analysis, most of it in the transistor runs of `whole` and `calibrate`. Both are above the project's limits (35 minutes and 200 CPU minutes) and stand in `signoff/pending`. While you work on one block, run one bench at one corner, for example `signoff sim signoff/cuasdac.toml levels --corner tt`. Longer runs stay outside CI and are recorded in the datasheet: `make comparator` (decision, noise, step response and offset over 30 samples), `make trim-sweep` (all 64 trim codes), `make mismatch` (200 draws of the centre pair), `make crossed` (each block's shortest bench at the crossed corners of `corners/crossed.toml`), `make noise` (output noise from `.noise` at four corners) and `make model-cases` (the model's design-review cases at tt).
+`make test` took 34.6 minutes on 8 cores in run E, with 237 CPU minutes of ngspice analysis, most of it in the transistor runs of `whole` and `calibrate`. The CPU minutes are above the project's aim of 200, and the wall time, inside 35 minutes by 0.4, was 44.6 minutes in the run before it, so both stand in `signoff/pending`. While you work on one block, run one bench at one corner, for example `signoff sim signoff/cuasdac.toml levels --corner tt`. Longer runs stay outside CI and are recorded in the datasheet: `make comparator` (decision, noise, step response and offset over 30 samples), `make trim-sweep` (all 64 trim codes), `make mismatch` (200 draws of the centre pair), `make crossed` (each block's shortest bench at the crossed corners of `corners/crossed.toml`), `make noise` (output noise from `.noise` at four corners) and `make model-cases` (the model's design-review cases at tt).
 
 To use the model in your own simulation, compile `model/cuasdac_model.sv` with `rtl/cuasdac_cal.sv` and pass `+model_params=FILE`, a parameter file written by `tools/model_params.py` (the datasheet's section on the model lists the parameters).
 

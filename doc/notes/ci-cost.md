@@ -1,6 +1,6 @@
 # Cost of a CI run
 
-Run D (`.ci/run` on a fresh clone of commit c1ea51c) took 44.6 minutes on 8 cores and 288 CPU minutes of ngspice analysis, against 35 minutes and 200 CPU minutes. Run C, before the model, the agreement and the flow were added, took 33.4 minutes and 226 CPU minutes. `whole` (four corners) and `calibrate` (six samples) are 79 % of the analysis time. They simulate every block on transistors with a 400 MHz clock for about 1 µs, because calibration alone takes 620 ns, and the ten runs of 1000 to 2200 s each on eight workers set the wall time.
+Run E (`.ci/run` on a fresh clone of commit bc91d17) took 34.6 minutes on 8 cores and 237 CPU minutes of ngspice analysis, against 35 minutes and 200 CPU minutes. Run D, the same benches on the same machine an hour earlier (commit c1ea51c), took 44.6 minutes and 288 CPU minutes, so the same work varies by a fifth between runs. Run C, before the model, the agreement and the flow were added, took 33.4 minutes and 226 CPU minutes. `whole` (four corners) and `calibrate` (six samples) are 79 % of the analysis time. They simulate every block on transistors with a 400 MHz clock for about 1 µs, because calibration alone takes 620 ns, and the ten runs of 700 to 2200 s each on eight workers set the wall time.
 
 Trials, each on the benches named, with what it gave:
 
@@ -13,4 +13,4 @@ Trials, each on the benches named, with what it gave:
 | 200 ps step limit in the agreement's `core` deck, one run at tt | 170.1 s against 175.4 s, the carrier unchanged (230.42 mV) | no, too little |
 | `set xtrtol=14` in `whole` and `calibrate` (`signoff sim` of a copy of the configuration, tt samples) | 18,300 to 19,700 time points in `calibrate` against 21,500 to 22,800 in run D, the same analysis time (1040 to 1122 s), and the centre pair after calibration moved by up to 0.07 percentage points (sample 4: 0.075 against 0.008 %) | no |
 
-The remaining ways to cut the cost change the design or the plan: a faster calibration clock, which the divide-by-8 sets, or a shorter `whole` bench. The figures stand in `signoff/pending` as `ci_wall_minutes` and `ci_cpu_minutes`.
+The remaining ways to cut the cost change the design or the plan: a faster calibration clock, which the divide-by-8 sets, or a shorter `whole` bench. The figures stand in `signoff/pending` as `ci_cpu_minutes` and `ci_wall_minutes`.
