@@ -93,7 +93,7 @@ The interleaved searches of DR19 change the calibration sequence of the plan. Th
      - high
      - A CI run cost about 550 CPU minutes (87 minutes on 8 cores).
      - ``xtrtol=7`` in every run, KLU, ``gminsteps=0`` in ``levels``, a 200 ps step limit in ``whole``. Device bypass is used in the core bench only, because it blinds the comparator (``doc/notes/bypass-blinds-the-comparator.md``). Each transistor's fingers are merged in the simulated core netlist (``tools/merge_fingers.py``).
-     - The datasheet's cost table from run E: 237 CPU minutes and 34.6 minutes on 8 cores (288 and 44.6 in run D), listed in ``signoff/pending`` with the trials in ``doc/notes/ci-cost.md``.
+     - The datasheet's cost table from run E: 237 CPU minutes and 34.6 minutes on 8 cores (288 and 44.6 in run D). The CPU minutes are listed in ``signoff/pending``, with the trials in ``doc/notes/ci-cost.md``.
    * - DR17
      - low
      - Power came from the datapath alone.

@@ -55,7 +55,7 @@ Build everything from source (the controller, the drawn core and its extraction)
 make test
 ```
 
-`make test` took 34.6 minutes on 8 cores in run E, with 237 CPU minutes of ngspice analysis, most of it in the transistor runs of `whole` and `calibrate`. The CPU minutes are above the project's aim of 200, and the wall time, inside 35 minutes by 0.4, was 44.6 minutes in the run before it, so both stand in `signoff/pending`. While you work on one block, run one bench at one corner, for example `signoff sim signoff/cuasdac.toml levels --corner tt`. Longer runs stay outside CI and are recorded in the datasheet: `make comparator` (decision, noise, step response and offset over 30 samples), `make trim-sweep` (all 64 trim codes), `make mismatch` (200 draws of the centre pair), `make crossed` (each block's shortest bench at the crossed corners of `corners/crossed.toml`), `make noise` (output noise from `.noise` at four corners) and `make model-cases` (the model's design-review cases at tt).
+`make test` took 34.6 minutes on 8 cores in run E, with 237 CPU minutes of ngspice analysis, most of it in the transistor runs of `whole` and `calibrate`. The CPU minutes are above the project's aim of 200 and stand in `signoff/pending`. The wall time is inside 35 minutes by only 0.4, and the run before it, the same work on the same machine, took 44.6 minutes. While you work on one block, run one bench at one corner, for example `signoff sim signoff/cuasdac.toml levels --corner tt`. Longer runs stay outside CI and are recorded in the datasheet: `make comparator` (decision, noise, step response and offset over 30 samples), `make trim-sweep` (all 64 trim codes), `make mismatch` (200 draws of the centre pair), `make crossed` (each block's shortest bench at the crossed corners of `corners/crossed.toml`), `make noise` (output noise from `.noise` at four corners) and `make model-cases` (the model's design-review cases at tt).
 
 To use the model in your own simulation, compile `model/cuasdac_model.sv` with `rtl/cuasdac_cal.sv` and pass `+model_params=FILE`, a parameter file written by `tools/model_params.py` (the datasheet's section on the model lists the parameters).
 

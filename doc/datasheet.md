@@ -123,7 +123,7 @@ The `agreement` bench (`benches/agreement.sh`) runs the `core` deck, the schemat
 
 ### Model results
 
-Run D, model with parameters from the extracted core and schematic taps at each corner:
+Run D. The rows of `model` come from the model, with parameters from block runs of the extracted core and schematic taps at each corner; the agreement's transistor carrier comes from the schematic datapath on the extracted core:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -171,14 +171,14 @@ The leg fit residual is the largest difference between a measured side current o
 | IM3 with the feeds left out, rails kept (DR4) | `model.im3_dbc`, `MODEL_FEED=0` | -70.2 dBc |
 | IM3 of the stream through ideal taps (DR10) | `model.im3_ideal_dbc` | -74.1 dBc |
 | IM3 without the edge charge (DR14) | `model.im3_dbc`, `MODEL_CHARGE=0` | -62.9 dBc, 0.006 dB from the case with it |
-| static levels of the model at tt and ff_cold (DR4) | `model_levels.model_inl_pct` | 0.190 and 0.248 %FS, beside 0.182 and 0.237 %FS from `levels` |
+| static levels of the model at tt and ff_cold (DR4) | `model_levels.model_inl_pct` | 0.190 and 0.248 %FS (model), beside 0.182 and 0.237 %FS from `levels` (run C, extracted core) |
 | agreement after two different pasts (DR7) | `agreement.carrier_error_db` | -0.020 dB, and -0.011 dB with the 16 flush bits inverted (the transistors' carrier 181.4 mV there) |
 
 The agreement moves by 0.009 dB between the two pasts, within the 0.02 dB that DR7 asks for, although the transistors' carrier moves by 2.1 dB, because the first 11 symbols of the window still hold flush bits.
 
 ## Output noise
 
-`make noise` estimates the thermal noise at the output with `.noise` (`benches/noise.sp`) on the schematic core, with the taps held at pattern A (D = 32), the 1 ohm feeds and the 100 ohm load, whose own noise is included. These figures are estimates. ngspice has no periodic noise analysis, so noise folded by the switching and the clock's jitter is not in them.
+`make noise` estimates the thermal noise at the output with `.noise` (`benches/noise.sp`) on the schematic core (the table is from `make noise` on commit ab5eaa7), with the taps held at pattern A (D = 32), the 1 ohm feeds and the 100 ohm load, whose own noise is included. These figures are estimates. ngspice has no periodic noise analysis, so noise folded by the switching and the clock's jitter is not in them.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -186,7 +186,7 @@ The agreement moves by 0.009 dB between the two pasts, within the 0.02 dB that D
 | noise over 98 to 102 MHz | 1.83 µV rms | 1.66 µV rms | 2.08 µV rms | 1.54 µV rms |
 | SNR of a -10 dBFS tone over 98 to 102 MHz | 97.3 dB | 98.2 dB | 96.2 dB | 98.8 dB |
 
-The density is the 4kT noise of about 103 ohm across both sides (64 units and their drivers a side) in parallel with the load, which gives about half of it (0.917 nV/√Hz by hand at tt). Even at ss_hot the thermal SNR is about 40 dB above the 55 dB SNDR goal, so resistor noise takes less than 0.001 dB from the SNDR, which the modulator's shaped quantization noise and the circuit's distortion set. The kit's fixed-width `sky130_fd_pr__res_high_po_2p85`, which the extraction names, is a wrapper of the generic model in the models that signoff loads and makes the same noise: the extracted core gave 0.9157 nV/√Hz against 0.9159 on the schematic in a one-off run at tt.
+The density is the 4kT noise of about 103 ohm across both sides (64 units and their drivers a side) in parallel with the load, which gives about half of it (0.917 nV/√Hz by hand at tt). Even at ss_hot the thermal SNR is about 40 dB above the 55 dB SNDR goal, so resistor noise takes less than 0.001 dB from the SNDR, which the modulator's shaped quantization noise and the circuit's distortion set. The kit's fixed-width `sky130_fd_pr__res_high_po_2p85`, which the extraction names, is a wrapper of the generic model in the models that signoff loads and makes the same noise: the extracted core gave 0.9157 nV/√Hz against 0.9159 on the schematic in a one-off run of the same deck at tt before commit c1ea51c.
 
 ## Controller implementation
 
@@ -329,4 +329,4 @@ The two model spectra are those of the `model` run at tt of run D, drawn by `too
 
 ## Open items
 
-`signoff/pending` lists what is not met, with its figure: the two stretch rows of the model (`sndr` at ss_cold and `stopband` at every corner), and the cost of CI: its CPU minutes are above the project's aim, and its wall time met the 35-minute limit in run E with no margin (see Simulation cost).
+`signoff/pending` lists what is not met, with its figure: the two stretch rows of the model (`sndr` at ss_cold and `stopband` at every corner), and the CPU minutes of CI, above the project's aim (see Simulation cost). The wall time met its 35-minute limit in run E with no margin, so it is not listed there.

@@ -13,4 +13,4 @@ Trials, each on the benches named, with what it gave:
 | 200 ps step limit in the agreement's `core` deck, one run at tt | 170.1 s against 175.4 s, the carrier unchanged (230.42 mV) | no, too little |
 | `set xtrtol=14` in `whole` and `calibrate` (`signoff sim` of a copy of the configuration, tt samples) | 18,300 to 19,700 time points in `calibrate` against 21,500 to 22,800 in run D, the same analysis time (1040 to 1122 s), and the centre pair after calibration moved by up to 0.07 percentage points (sample 4: 0.075 against 0.008 %) | no |
 
-The remaining ways to cut the cost change the design or the plan: a faster calibration clock, which the divide-by-8 sets, or a shorter `whole` bench. The figures stand in `signoff/pending` as `ci_cpu_minutes` and `ci_wall_minutes`.
+The remaining ways to cut the cost change the design or the plan: a faster calibration clock, which the divide-by-8 sets, or a shorter `whole` bench. The CPU figure stands in `signoff/pending` as `ci_cpu_minutes`. The wall time met its limit in run E, with no margin.
