@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 WHOLE_RUN := build/signoff/cuasdac.sim.whole/spec/whole/tt
 
 .PHONY: all setup rtl layout extracted streams coefficients demo test pytest logic cosim signoff clean \
-	comparator trim-sweep mismatch crossed noise model-cases
+	comparator trim-sweep mismatch crossed noise model-cases rc-check
 
 all: rtl layout extracted streams coefficients
 
@@ -35,12 +35,14 @@ build/layout/cuasdac_core.gds: layout/cuasdac_core.tcl
 	@grep '^cuasdac_core:' build/layout/magic.log
 	test -s $@
 
-# Core netlist for the benches: Magic's extraction with each transistor's fingers merged
-extracted: build/extracted/cuasdac_core_merged.spice
+# Core netlist for the benches: Magic's resistance extraction, fingers merged, and the
+# resistance of outp, outn, vrefp and vrefn reduced onto their device terminals
+extracted: build/extracted/cuasdac_core_wired.spice
 
-build/extracted/cuasdac_core_merged.spice: build/layout/cuasdac_core.gds tools/merge_fingers.py
+build/extracted/cuasdac_core_wired.spice: build/layout/cuasdac_core.gds tools/wires.py tools/merge_fingers.py
 	$(SIGNOFF) extract signoff/cuasdac_core.toml -D core_netlist= --to build/extracted/magic cuasdac_core
-	$(PYTHON) tools/merge_fingers.py build/extracted/magic/cuasdac_core.spice $@
+	$(PYTHON) tools/wires.py reduce build/extracted/magic/cuasdac_core.spice $@
+	$(PYTHON) tools/wires.py figures $@
 
 # Committed streams and coefficients must match their generators
 streams: setup
@@ -55,7 +57,10 @@ demo: setup rtl extracted
 	$(PYTHON) tools/plot_spectrum.py $(WHOLE_RUN) build/whole_spectrum.png
 
 # Measurement and logic tests, then sign-off of every configuration
-test: all pytest logic cosim signoff
+# The build and the tests run side by side, because the resistance extraction takes minutes.
+test:
+	$(MAKE) -j4 all pytest logic cosim
+	$(MAKE) signoff
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
@@ -120,6 +125,12 @@ noise:
 	    $(SIGNOFF) sim signoff/cuasdac.toml noise --schematic --corner $$corner \
 	        --out build/signoff/noise/$$corner || exit 1; \
 	done
+
+# The drawn core's benches on Magic's full resistance extraction at tt and ff_cold, the
+# reference for the reduced netlist of make extracted (about an hour on four cores)
+rc-check: layout
+	$(SIGNOFF) sim signoff/cuasdac_core.toml core core_levels --corner tt,ff_cold -D core_netlist= \
+	    -j 4 --out build/signoff/rc_check
 
 # Design-review cases of the model, at tt unless named
 # IM3 with the 1 ohm feeds left out, and with no edge charge; the model's static levels at tt

@@ -12,7 +12,6 @@ block() {
         echo "cuasdac block run $name at $corner"
         echo ".include $SIGNOFF_HEADER"
         echo ".include $SIGNOFF_NETLIST"
-        sed -n 's/^rrail\([pn]\) [^ ]* [^ ]* \([0-9.eE+-]*\)$/.param r_rail_\1=\2/p' cells/cuasdac.spice
         for line in "$@"; do echo "$line"; done
         sed -e '1d' -e '/^\.param vdd=/d' \
             -e '/^\.include \.\.\/cells\/cuasdac_\(clkbuf\|clkdiv\|delay\|tap\|core\|comp\)\.spice/d' \

@@ -7,5 +7,5 @@ run=${SIGNOFF_DIR:?}
 python3 tools/measure.py tone "$run/core.dat" --column 1 --minus 2 --freq 100e6 --start 42.5e-9 \
     --periods 16 --name carrier_mv
 
-# reference rails of the drawn core
-"${PYTHON_EXE:-python3}" tools/rails.py build/layout/cuasdac_core.gds --cell cuasdac_core
+# output and reference wiring of the netlist that the benches simulate
+python3 tools/wires.py figures build/extracted/cuasdac_core_wired.spice

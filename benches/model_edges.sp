@@ -1,16 +1,13 @@
 * cuasdac model block run: tap 6 edges
-* Run by benches/model.sh in the run folder, after signoff's header and netlist and a line
-* that sets r_rail_p and r_rail_n. Tap 6 turns to 1 on the clock edge at 4.8 ns and back to
+* Run by benches/model.sh in the run folder, after signoff's header and netlist. Tap 6 turns to 1 on the clock edge at 4.8 ns and back to
 * 0 on the edge at 9.8 ns, while every other tap holds pattern A and the trim holds code 32.
 
-* supplies, and references through 1 ohm and the rail estimate
+* supplies, and references through 1 ohm
 vvdd vdd 0 {vdd}
 vvrp vrp_src 0 {vrefp}
-rvrp vrp_src vrp_feed 1
-rrailp vrp_feed vrefp {r_rail_p}
+rvrp vrp_src vrefp 1
 vvrn vrn_src 0 {vrefn}
-rvrn vrn_src vrn_feed 1
-rrailn vrn_feed vrefn {r_rail_n}
+rvrn vrn_src vrefn 1
 
 * clock through 1 ohm with 100 ps edges, falling edges centred on 2.3 ns + n * 2.5 ns
 vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p 1.15n 2.5n)

@@ -67,11 +67,8 @@ vtrim2 trim2 0 0
 vtrim3 trim3 0 0
 vtrim4 trim4 0 0
 vtrim5 trim5 0 0
-* core rails, as in the datapath
-rrailp vrefp rp 0.0114
-rrailn vrefn rn 0.0108
 xcore g0a g0b g1a g1b g2a g2b g3a g3b g4a g4b g5a g5b g6a g6b g7a g7b g8a g8b g9a g9b g10a g10b
-+ g11a g11b trim0 trim1 trim2 trim3 trim4 trim5 outp outn rp rn vdd 0 cuasdac_core
++ g11a g11b trim0 trim1 trim2 trim3 trim4 trim5 outp outn vrefp vrefn vdd 0 cuasdac_core
 
 * load: 100 ohm differential, 300 fF a side
 rload outp outn 100

@@ -22,12 +22,7 @@ xtap11 q11 clkp clkn mix g11a g11b vdd vss cuasdac_tap
 
 * core
 xcore g0a g0b g1a g1b g2a g2b g3a g3b g4a g4b g5a g5b g6a g6b g7a g7b g8a g8b g9a g9b g10a g10b
-+ g11a g11b trim0 trim1 trim2 trim3 trim4 trim5 outp outn rp rn vdd vss cuasdac_core
-
-* reference rails inside the core, 11.4 and 10.8 mohm from the drawn metal (tools/rails.py)
-* The extraction keeps capacitance only, so the rails' resistance is put back here.
-rrailp vrefp rp 0.0114
-rrailn vrefn rn 0.0108
++ g11a g11b trim0 trim1 trim2 trim3 trim4 trim5 outp outn vrefp vrefn vdd vss cuasdac_core
 .ends cuasdac_datapath
 
 * Whole macro: datapath, calibration clock, comparator and controller

@@ -73,6 +73,16 @@ xmdp drv gate rp rp sky130_fd_pr__pfet_01v8 w=14 l=0.15 m=4 ad=4.06 as=4.06 pd=2
 xmdn drv gate rn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 6 um, about 2 % of the leg
 .ends cuasdac_trim_bit
 
+* Copy of a tap 5 gate line for the twelve trim multiplexers
+* Its small input is the only load that the trim puts on tap 5's gate line. Tap 6's gate
+* lines carry one as a dummy, so that the centre pair's gate lines are loaded alike.
+.subckt cuasdac_gate_copy in out vdd vss
+xm1p mid in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 3 fF on the gate line
+xm1n mid in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; half the pfet
+xm2p out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives twelve multiplexer inputs and their line
+xm2n out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half the pfet
+.ends cuasdac_gate_copy
+
 * R-2R trim ladder of unit resistors for one output side
 * The ladder sees R = Ru at its output and four more units join it to the output, so
 * 16 kohm in all carries +-0.2 unit (+-2.2 % of h5) at a constant source impedance.
@@ -170,13 +180,19 @@ xa10b d10b outn vss cuasdac_leg2
 xa11a d11a outn vss cuasdac_leg1
 xa11b d11b outp vss cuasdac_leg1
 
+* tap 5's data for the trim, and the same load on tap 6's gate lines
+xc5a g5a t5a vdd vss cuasdac_gate_copy
+xc5b g5b t5b vdd vss cuasdac_gate_copy
+xc6a g6a t6a vdd vss cuasdac_gate_copy
+xc6b g6b t6b vdd vss cuasdac_gate_copy
+
 * trim ladders beside tap 5, one a side
-xtp trim0 trim1 trim2 trim3 trim4 trim5 g5a g5b outp vrefp vrefn vdd vss cuasdac_trim_side
-xtn trim0 trim1 trim2 trim3 trim4 trim5 g5b g5a outn vrefp vrefn vdd vss cuasdac_trim_side
+xtp trim0 trim1 trim2 trim3 trim4 trim5 t5a t5b outp vrefp vrefn vdd vss cuasdac_trim_side
+xtn trim0 trim1 trim2 trim3 trim4 trim5 t5b t5a outn vrefp vrefn vdd vss cuasdac_trim_side
 
 * reference decoupling, stacked MIM above the array and drivers
-* About 0.37 nF holds the core's Vref+ within a few mV when all 64 units of a side switch at
+* About 0.35 nF holds the core's Vref+ within a few mV when all 64 units of a side switch at
 * once in mixing mode. The rails' own resistance is estimated at the level above.
-xcdec1 vrefp vrefn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=102 ; 102 x 1.82 pF on metal 3 and 4, 17 columns by 6 rows
-xcdec2 vrefn vrefp sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=102 ; 102 x 1.82 pF on metal 4 and 5, stacked on the first
+xcdec1 vrefp vrefn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=96 ; 16 columns by 6 rows on metal 3 and 4, clear of the output exit and the rails
+xcdec2 vrefn vrefp sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=96 ; 96 x 1.82 pF on metal 4 and 5, stacked on the first
 .ends cuasdac_core

@@ -7,11 +7,12 @@ file mkdir $out
 
 # Geometry helpers in um; mirror reflects about the core's centre line
 set width 602.0
-set top 205.2
+set top 268.2
 set mirror 0
 set origin 0.0
 set dir 1
 set cuts {}
+set islands {}
 set verticals {}
 
 proc grid {value} { return [format %.3f [expr {round($value * 200.0) / 200.0}]] }
@@ -72,18 +73,19 @@ proc tapstrip {diffusion contact x1 y1 x2 y2} {
     cut mcon [expr {$x1 + $ix}] [expr {$y1 + $iy}] [expr {$x2 - $ix}] [expr {$y2 - $iy}]
 }
 
-# Heights: bus lines, reference rail, driver band, channel, resistor rows, output lanes, MIM rows.
+# Heights: bus lines, reference rail, driver band, channel, resistor rows, output straps, MIM rows.
 # A static trim line lies between the two gate lines of a tap, whose edges run in opposite directions.
-set busnames {vdd trim0 trim1 trim2 g6a trim3 g6b trim4 g5a trim5 g5b}
+set busnames {vdd trim0 t5a trim1 t5b trim2 g6a trim3 g6b trim4 g5a trim5 g5b}
 foreach name $busnames { set bus($name) [expr {0.5 + 0.6 * [lsearch $busnames $name]}] }
 set ynfet 15.8
 set ypfet 32.3
 set y_low 81.5
 set y_act 113.91
 set y_up 157.1
-set lane(outn) {131.4 135.8}
-set lane(outp) {136.3 140.7}
-set rows {26.0 60.7 92.2 123.7 155.2 186.7}
+set strap(outp) {110.9 124.0}
+# The MIM plates above need 1.34 um to other metal 3 and 4
+set strap(outn) {124.8 138.8}
+set rows {60.7 92.2 155.2 186.7 218.2 249.7}
 
 # Unit columns
 set pitch 3.33
@@ -109,7 +111,7 @@ proc row {net} {
     return {}
 }
 
-proc lanename {net} {
+proc outputnet {net} {
     if {$net eq "outp" || $net eq "outn"} { return $net }
     return {}
 }
@@ -149,17 +151,16 @@ for {set i 0} {$i < $columns} {incr i} {
     set lower($i) {vss vss}
 }
 
-# Taps k and 11-k mirrored about the centre, so a gradient moves both alike;
-# the two sides of a tap alternate, so its P and N units are alike
+# Common centroid: side a of each outer tap on the left, side b at the mirrored column, so
+# every tap is centred on the array and no drain net crosses it. Taps k and 11-k alternate
+# from the ends inwards, smallest first, so each pair also lies close together.
 set column 1
-foreach tap {0 1 2 3 4} {
-    set count [expr {2 * [lindex $weights $tap]}]
-    set partner [expr {11 - $tap}]
+foreach tap {0 11 1 10 2 9 3 8 4 7} {
+    set count [lindex $weights $tap]
     for {set j 0} {$j < $count} {incr j} {
-        set side [expr {$j % 2 ? "b" : "a"}]
         set i [expr {$column + $j}]
-        set net($i) [list d$tap$side [output $tap $side]]
-        set net([expr {175 - $i}]) [list d$partner$side [output $partner $side]]
+        set net($i) [list d${tap}a [output $tap a]]
+        set net([expr {175 - $i}]) [list d${tap}b [output $tap b]]
     }
     set group($tap) [list $column [expr {$column + $count - 1}]]
     incr column $count
@@ -174,6 +175,22 @@ foreach code {5a 6b 5a 6b 5a 6a 5b 6a 5b 6a 5b 6a 5b 6a 5b 6b 5a 6b} {
     set net($i) [list d$tap$side [output $tap $side]]
     set net([expr {175 - $i}]) [list d$swapped$side [output $swapped $side]]
     incr i
+}
+
+# Print each tap's centroid, and each pair's, in columns from the array's centre
+foreach tap {0 1 2 3 4 5 6 7 8 9 10 11} {
+    set members {}
+    for {set i 0} {$i < $columns} {incr i} {
+        if {[regexp "^d${tap}\[ab\]\$" [lindex $net($i) 0]]} { lappend members $i }
+    }
+    set units($tap) [llength $members]
+    set centroid($tap) [expr {double([tcl::mathop::+ {*}$members]) / $units($tap) - ($columns - 1) / 2.0}]
+}
+foreach tap {0 1 2 3 4 5} {
+    set partner [expr {11 - $tap}]
+    set pair [expr {($centroid($tap) * $units($tap) + $centroid($partner) * $units($partner)) / ($units($tap) + $units($partner))}]
+    puts [format "cuasdac_core: taps %d and %d centroid offsets %+.2f and %+.2f columns, pair %+.2f" \
+        $tap $partner $centroid($tap) $centroid($partner) $pair]
 }
 
 # Trim ladders beside tap 5, whose weight they trim, listed from the outer end for the
@@ -301,15 +318,14 @@ proc drop {name x yc} {
     lappend verticals [list $name $x 0.3 [expr {$y1 + 0.05}] [expr {$yc - 13.6}]]
 }
 
-# Rise from a unit's upper head to its output lane
+# Rise from a unit's upper head to its output strap, which lies over the active row
 proc rise {name x} {
-    global y_act lane lanereach
-    set which [lanename $name]
-    lassign $lane($which) y1 y2
+    global y_act strap
+    lassign $strap($name) y1 y2
     cut via1 [expr {$x - 0.3}] [expr {$y_act + 13.6}] [expr {$x + 0.3}] [expr {$y_act + 15.25}]
-    rect metal2 [expr {$x - 0.3}] [expr {$y_act + 13.6}] [expr {$x + 0.3}] [expr {$y2 - 0.2}]
-    cut via1 [expr {$x - 0.3}] [expr {$y1 + 0.2}] [expr {$x + 0.3}] [expr {$y2 - 0.2}]
-    lappend lanereach($which,$name) $x
+    set low [expr {min($y_act + 13.6, $y2 - 5.5)}]
+    rect metal2 [expr {$x - 0.3}] $low [expr {$x + 0.3}] [expr {$y_act + 15.25}]
+    cut via2 [expr {$x - 0.25}] [expr {$low + 0.15}] [expr {$x + 0.25}] [expr {$low + 1.35}]
 }
 
 # Upper-head trim taps of the lower row run down between columns, on the centre side
@@ -330,17 +346,17 @@ for {set i 1} {$i < 175} {incr i} {
     set x [ux $i]
     lassign $net($i) below above
     if {[row $below] ne ""} { drop $below $x $y_act }
-    if {[lanename $above] ne ""} { rise $above $x }
+    if {[outputnet $above] ne ""} { rise [outputnet $above] $x }
     lassign $lower($i) below above
     if {[row $below] ne ""} { drop $below $x $y_low }
     if {[row $above] ne ""} { through $above $x }
 }
 
-# Ladder terminations reach vrefn through a via 2 in the gap between two MIM rows
+# Ladder terminations reach the lower vrefn plane through a via 2 just above the MIM rows
 for {set i 1} {$i < 175} {incr i} {
     if {![regexp {_rn$} [lindex $net($i) 0]]} continue
     set x [ux $i]
-    set gap [expr {([lindex $rows 2] + [lindex $rows 3]) / 2.0}]
+    set gap 108.55
     cut via1 [expr {$x - 0.3}] [expr {$y_act - 15.25}] [expr {$x + 0.3}] [expr {$y_act - 13.6}]
     rect metal2 [expr {$x - 0.3}] [expr {$y_act - 15.25}] [expr {$x + 0.3}] [expr {$gap + 0.3}]
     cut via2 [expr {$x - 0.25}] [expr {$gap - 0.25}] [expr {$x + 0.25}] [expr {$gap + 0.25}]
@@ -373,7 +389,7 @@ proc pads {xc fingers end} {
 
 # Driver in the local frame: gate strap at 0, fingers from 1.1, returns its pfet span
 proc driver {name pfingers nfingers gatefrom gatebus {slack 1.0}} {
-    global ynfet ypfet bus reach busreach verticals
+    global ynfet ypfet bus reach busreach verticals islands
     set xp [expr {1.1 + [half $pfingers]}]
     set xn [expr {1.1 + [half $nfingers]}]
     set pr [expr {1.1 + 2 * [half $pfingers]}]
@@ -464,6 +480,7 @@ proc driver {name pfingers nfingers gatefrom gatebus {slack 1.0}} {
         set inside {}
         foreach xs $sources { if {$xs > $a && $xs < $b} { lappend inside $xs } }
         if {$inside eq ""} { continue }
+        lappend islands [lsort -real [list [labs $a] [labs $b]]]
         lrect metal2 $a 29.9 $b 43.4
         foreach xs $inside { lcut via1 [expr {$xs - 0.13}] 30.0 [expr {$xs + 0.13}] 39.2 }
         lcut via1 [expr {$a + 0.05}] 40.2 [expr {$b - 0.05}] 40.6
@@ -472,30 +489,30 @@ proc driver {name pfingers nfingers gatefrom gatebus {slack 1.0}} {
     return [list [labs 1.1] [labs $pr]]
 }
 
-# Tap drivers under their own units, the two sides of a tap side by side and drawn alike
-foreach tap {0 1 2 3 4} {
+# Tap drivers under their own units, packed from the left where a group is narrower than
+# its driver; side b is the mirror image of side a
+set x 8.0
+foreach tap {0 11 1 10 2 9 3 8 4 7} {
     lassign $group($tap) i1 i2
     set centre [expr {([boundary $i1] + [boundary [expr {$i2 + 1}]]) / 2.0}]
     set pfingers [expr {4 * [lindex $weights $tap]}]
     set size [footprint $pfingers]
-    set start [expr {max($centre - $size, 8.0)}]
-    foreach mirror {0 1} well {left right} {
-        set t [expr {$mirror ? 11 - $tap : $tap}]
-        set x $start
-        foreach side {a b} {
-            set origin $x
-            set dir 1
-            lappend wells($well) {*}[driver d$t$side $pfingers [expr {$pfingers / 2}] 0.0 ""]
-            pin g$t$side metal2 $x 0.0 [expr {$x + 0.5}] 0.3
-            set x [expr {$x + $size}]
-        }
+    set x [expr {max($centre - $size / 2.0, $x)}]
+    foreach mirror {0 1} side {a b} well {left right} {
+        set origin $x
+        set dir 1
+        lappend wells($well) {*}[driver d$tap$side $pfingers [expr {$pfingers / 2}] 0.0 ""]
+        pin g$tap$side metal2 $x 0.0 [expr {$x + 0.5}] 0.3
     }
+    set x [expr {$x + $size}]
 }
+set mirror 0
 
-# Centre pair drivers in halves on both sides of the centre, so each track is fed from both ends
+# Centre pair drivers in halves on both sides of the centre, so each track is fed from both
+# ends; the halves stand apart to leave room for the gate line copies between them
 set size [footprint 18]
-set centre [expr {([boundary 70] + [boundary 88]) / 2.0}]
-foreach mirror {0 1} {
+set centre [expr {([boundary 70] + [boundary 88]) / 2.0 - 1.6}]
+foreach mirror {0 1} well {centre_left centre_right} {
     set x [expr {$centre - 2 * $size}]
     foreach code {5a 5b 6a 6b} {
         set tap [string index $code 0]
@@ -504,7 +521,7 @@ foreach mirror {0 1} {
         set origin $x
         set dir 1
         set from [expr {$mirror ? $bus(g$tap$side) - 0.17 : 0.0}]
-        lappend wells(centre) {*}[driver d$tap$side 18 9 $from g$tap$side]
+        lappend wells($well) {*}[driver d$tap$side 18 9 $from g$tap$side]
         if {!$mirror} { pin g$tap$side metal2 $x 0.0 [expr {$x + 0.5}] 0.3 }
         set x [expr {$x + $size}]
     }
@@ -512,7 +529,7 @@ foreach mirror {0 1} {
 set mirror 0
 
 # Pfet wells on vrefp with their taps
-foreach well {left centre right} {
+foreach well {left centre_left centre_right right} {
     set a [lmin $wells($well)]
     set b [lmax $wells($well)]
     rect nwell [expr {$a - 0.6}] 23.3 [expr {$b + 0.6}] 40.95
@@ -542,28 +559,17 @@ proc ltap {diffusion contact x1 y1 x2 y2} {
     tapstrip $diffusion $contact [lmin [list $a $b]] $y1 [lmax [list $a $b]] $y2
 }
 
-# One trim bit: its driver beside the mux and buffer logic; inputs drop to the bus lines
-proc bitcell {prefix bit same other pin} {
-    global origin dir logic nline pline gline vertical bus busreach
-    set cell $origin
-
-    # Bit driver with its gate strap towards the logic
-    set origin [lx 2.65]
-    set dir [expr {-$dir}]
-    driver ${prefix}_d$bit 4 1 12.3 "" 0.3
-    set dir [expr {-$dir}]
-    set origin $cell
-    set edge [expr {1.55 - 2 * [half 4]}]
-    lrect nwell [expr {$edge - 0.18}] 23.3 1.73 40.95
-    ltap nsd nsc $edge 40.15 1.55 40.65
-    ltap nsd nsc $edge 23.6 1.55 24.1
-
-    # Mux, select inverter and buffer in a vdd well of their own
-    lrect nwell 3.05 21.0 8.9 31.0
-    ltap nsd nsc 3.3 30.3 8.6 30.8
-    lrect metal1 8.6 30.25 [expr {[dict get $vertical vdd] + 0.13}] 30.85
+# Logic columns in a vdd well of their own. Channel lines on metal 2 join the columns, a
+# metal 1 vertical joins the lines of a net, and the nets in down reach their bus lines.
+# The net gate runs to the bit driver's gate strap instead.
+proc logic {columns nline pline gline vertical down well {pinned ""} {pinname ""}} {
+    global bus busreach
+    lassign $well w1 w2
+    lrect nwell $w1 21.0 $w2 31.0
+    ltap nsd nsc [expr {$w1 + 0.25}] 30.3 [expr {$w2 - 0.3}] 30.8
+    lrect metal1 [expr {$w2 - 0.3}] 30.25 [expr {[dict get $vertical vdd] + 0.13}] 30.85
     set join [dict create]
-    foreach {xc wn wp gate nd ns pd ps} $logic {
+    foreach {xc wn wp gate nd ns pd ps} $columns {
         lplace [logiccell nfet $wn topc] $xc [expr {16.4 + $wn / 2.0 + 0.155}]
         lplace [logiccell pfet $wp botc] $xc [expr {26.0 - $wp / 2.0 - 0.18}]
         foreach stripe [list [expr {$xc - 0.22}] [expr {$xc + 0.22}]] n [list $nd $ns] p [list $pd $ps] {
@@ -607,7 +613,6 @@ proc bitcell {prefix bit same other pin} {
 
     # Verticals, and the inputs and supply down to their bus lines
     dict lappend spans vdd 30.55
-    set down [dict create code trim$bit same $same other $other vdd vdd]
     dict for {name ys} $spans {
         set v [dict get $vertical $name]
         if {[dict exists $down $name]} { lappend ys 12.16 }
@@ -616,22 +621,44 @@ proc bitcell {prefix bit same other pin} {
     dict for {name line} $down {
         set v [dict get $vertical $name]
         set y $bus($line)
-        set bottom [expr {$name eq "code" && $pin ? 0.0 : $y - 0.17}]
+        set bottom [expr {$name eq $pinned ? 0.0 : $y - 0.17}]
         lcut via1 [expr {$v - 0.13}] 12.0 [expr {$v + 0.13}] 12.32
         lrect metal2 [expr {$v - 0.13}] $bottom [expr {$v + 0.13}] 12.32
         lcut via1 [expr {$v - 0.13}] [expr {$y - 0.17}] [expr {$v + 0.13}] [expr {$y + 0.17}]
         lappend busreach($line) [labs $v]
-        if {$name eq "code" && $pin} { pin trim$bit metal2 [lx [expr {$v - 0.13}]] 0.0 [lx [expr {$v + 0.13}]] 0.3 }
+        if {$name eq $pinned} { pin $pinname metal2 [lx [expr {$v - 0.13}]] 0.0 [lx [expr {$v + 0.13}]] 0.3 }
     }
 }
 
-# Six bit cells under each ladder, ending next to the centre drivers to keep the g5a
-# and g5b lines short. Each driver's drain strap must lie within 0.3 um of a column
+# One trim bit: its driver beside the mux and buffer logic; inputs drop to the bus lines
+proc bitcell {prefix bit same other pin} {
+    global origin dir logic nline pline gline vertical
+    set cell $origin
+
+    # Bit driver with its gate strap towards the logic
+    set origin [lx 2.65]
+    set dir [expr {-$dir}]
+    driver ${prefix}_d$bit 4 1 12.3 "" 0.3
+    set dir [expr {-$dir}]
+    set origin $cell
+    set edge [expr {1.55 - 2 * [half 4]}]
+    lrect nwell [expr {$edge - 0.18}] 23.3 1.73 40.95
+    ltap nsd nsc $edge 40.15 1.55 40.65
+    ltap nsd nsc $edge 23.6 1.55 24.1
+
+    # Mux, select inverter and buffer in a vdd well of their own
+    set down [dict create code trim$bit same $same other $other vdd vdd]
+    logic $logic $nline $pline $gline $vertical $down {3.05 8.9} [expr {$pin ? "code" : ""}] trim$bit
+}
+
+
+# Six bit cells under each ladder, ending next to the centre drivers to keep the t5a
+# and t5b lines short. Each driver's drain strap must lie within 0.3 um of a column
 # boundary, where it merges with any through of its own net instead of leaving a
 # metal 2 notch beside it.
-foreach mirror {0 1} prefix {tp tn} same {g5a g5b} other {g5b g5a} {
+foreach mirror {0 1} prefix {tp tn} same {t5a t5b} other {t5b t5a} {
     for {set bit 0} {$bit < 6} {incr bit} {
-        set base [expr {[boundary 47] + 3.2 + 13.73 * $bit}]
+        set base [expr {[boundary 47] + 1.6 + 13.73 * $bit}]
         foreach shift {0 0.1 -0.1 0.2 -0.2 0.3 -0.3 0.4 -0.4} {
             set fits 0
             foreach xs {-0.515 0.445 1.405} {
@@ -645,6 +672,27 @@ foreach mirror {0 1} prefix {tp tn} same {g5a g5b} other {g5b g5a} {
         set dir 1
         bitcell $prefix $bit $same $other [expr {!$mirror}]
     }
+}
+set mirror 0
+
+# Copies of tap 5's gate lines for the trim, and the same load on tap 6's gate lines as
+# the mirror image, between the halves of the centre drivers
+set copycolumns {
+    3.75 2.0 4.0 mida outa vss outa vdd
+    4.85 0.5 1.0 ina mida vss mida vdd
+    5.95 0.5 1.0 inb midb vss midb vdd
+    7.05 2.0 4.0 midb outb vss outb vdd
+}
+set copyn [dict create outa 12.75 mida 13.31 midb 13.87 outb 14.43]
+set copyp [dict create outa 26.75 mida 27.31 midb 27.87 outb 28.43]
+set copyg [dict create ina 19.5 mida 20.06 inb 20.62 midb 21.18]
+set copyv [dict create ina 8.3 mida 8.8 outa 9.3 vdd 9.8 outb 10.3 midb 10.8 inb 11.3]
+foreach mirror {0 1} tap {5 6} {
+    set origin 289.4
+    set dir 1
+    set down [dict create ina g${tap}a inb g${tap}b vdd vdd]
+    if {$tap == 5} { dict set down outa t5a; dict set down outb t5b }
+    logic $copycolumns $copyn $copyp $copyg $copyv $down {3.05 7.9}
 }
 set mirror 0
 set origin 0.0
@@ -669,21 +717,29 @@ foreach name [array names reach] {
     rect metal1 [expr {[lmin $reach($name)] - 0.35}] $y1 [expr {[lmax $reach($name)] + 0.35}] $y2
 }
 
-# Output lanes straight across the array, mirror images of each other
-set x1 [expr {[ux 1] - 0.35}]
-set x2 [expr {[ux 174] + 0.35}]
-foreach name {outn outp} {
-    rect metal1 $x1 [lindex $lane($name) 0] $x2 [lindex $lane($name) 1]
+# Output straps on metal 3 and 4 across the array, outp below outn
+foreach name {outp outn} {
+    lassign $strap($name) y1 y2
+    foreach layer {metal3 metal4} { rect $layer 8.0 $y1 594.0 $y2 }
+    cut via3 8.5 [expr {$y1 + 0.5}] 593.5 [expr {$y1 + 1.5}]
+    cut via3 8.5 [expr {$y2 - 1.5}] 593.5 [expr {$y2 - 0.5}]
 }
 
-# Outputs leave at the top, one column either side of the centre
-foreach name {outp outn} m {87 89} {
-    set x [boundary $m]
-    lassign $lane($name) y1 y2
-    rect metal2 [expr {$x - 0.2}] [expr {$y1 + 0.2}] [expr {$x + 0.2}] $top
-    cut via1 [expr {$x - 0.2}] [expr {$y1 + 0.2}] [expr {$x + 0.2}] [expr {$y2 - 0.2}]
-    pin $name metal2 [expr {$x - 0.2}] [expr {$top - 0.3}] [expr {$x + 0.2}] $top
-}
+# Outputs leave at the top where the centre MIM column is left out. outn rises on metal 3
+# and 4, and outp crosses the outn strap on metal 5.
+set exit(outn) {301.7 318.2}
+set exit(outp) {283.7 299.3}
+lassign $exit(outn) a b
+foreach layer {metal3 metal4} { rect $layer $a [lindex $strap(outn) 0] $b $top }
+cut via3 [expr {$a + 0.5}] 141.0 [expr {$b - 0.5}] 235.5
+lassign $exit(outp) a b
+rect metal5 $a 108.9 $b $top
+cut via4 [expr {$a + 0.5}] 111.4 [expr {$b - 0.5}] 123.3
+foreach layer {metal3 metal4} { rect $layer [expr {$a - 0.4}] 139.8 $b $top }
+cut via3 [expr {$a + 0.5}] 141.0 [expr {$b - 0.5}] 235.5
+cut via4 [expr {$a + 0.5}] 141.0 [expr {$b - 0.5}] 235.5
+pin outp metal5 $a [expr {$top - 0.3}] $b $top
+pin outn metal4 [lindex $exit(outn) 0] [expr {$top - 0.3}] [lindex $exit(outn) 1] $top
 
 # Bus lines below the rail, where the pins reach them
 foreach name $busnames {
@@ -699,32 +755,56 @@ pin vss metal1 0.4 11.3 1.4 11.7
 
 puts "cuasdac_core: rails and decoupling"
 
-# Reference rails next to the sources they feed: vrefn below the nfets, vrefp above the pfets
-rect metal3 0.3 7.2 601.7 41.2
-rect metal3 0.3 42.4 601.7 44.3
-rect metal4 0.3 43.2 601.7 44.3
-cut via3 0.5 43.45 601.5 44.15
-rect metal3 0.3 45.5 601.7 204.7
+# vrefn on metal 3 from the nfet sources up to the output straps. The pfet sources pass
+# through it on islands that keep 1.2 um to the MIM bottom plates.
+rect metal3 0.3 7.2 601.7 110.45
+set merged {}
+foreach island [lsort -real -index 0 $islands] {
+    lassign $island a b
+    if {[llength $merged] && $a - [lindex $merged end] < 1.2} {
+        lset merged end [expr {max($b, [lindex $merged end])}]
+    } else {
+        lappend merged $a $b
+    }
+}
+foreach {a b} $merged {
+    box values [grid [expr {$a - 0.45}]]um 41.95um [grid [expr {$b + 0.45}]]um 44.75um
+    erase metal3
+    rect metal3 $a 42.4 $b 44.3
+    cut via3 [expr {$a + 0.05}] 43.45 [expr {$b - 0.05}] 44.15
+}
+
+# vrefp on metal 4 and 5 over the drivers, where no MIM row is placed
+rect metal4 0.3 7.4 601.7 45.16
+rect metal5 0.3 7.4 601.7 41.2
+cut via4 0.8 8.0 601.2 40.6
+
+# vrefn plane above the output straps, cut by the centre exits
+rect metal3 0.3 140.0 282.82 [expr {$top - 0.5}]
+rect metal3 321.3 140.0 601.7 [expr {$top - 0.5}]
 pin vrefn metal3 300.0 7.5 302.0 8.5
 pin vrefp metal4 300.0 43.4 302.0 44.1
 
-# Stacked MIM over the array and drivers, clear of the rail vias
+# Stacked MIM over the array, clear of the rails over the drivers
 set pitchx 35.4
 proc capx {k} { global pitchx; return [expr {19.09 + $pitchx * $k}] }
 for {set k 0} {$k < 17} {incr k} {
+    if {$k == 8} continue
     set x [capx $k]
     foreach y $rows {
         place $cap1 $x $y
         place $cap2 [expr {$x - 1.76}] $y
     }
 
-    # Plates of a column joined: vrefp on metal 4, vrefn and the upper contacts on metal 5
-    rect metal4 [expr {$x - 18.505}] 10.6 [expr {$x + 14.985}] 202.1
-    rect metal5 [expr {$x - 18.025}] 7.4 [expr {$x + 11.815}] 204.7
-    rect metal5 [expr {$x + 13.495}] 45.295 [expr {$x + 15.095}] 202.105
+    # Plates of a column joined: vrefp on metal 4, vrefn and the upper contacts on metal 5.
+    # Above the output straps vrefp reaches the upper plates through the metal 5 strips.
+    rect metal4 [expr {$x - 18.505}] 41.54 [expr {$x + 14.985}] 107.6
+    rect metal4 [expr {$x - 18.505}] 139.8 [expr {$x + 14.985}] [expr {$top - 3.1}]
+    rect metal5 [expr {$x - 18.025}] 42.8 [expr {$x + 11.815}] [expr {$top - 0.5}]
+    rect metal5 [expr {$x + 13.495}] 41.0 [expr {$x + 15.095}] [expr {$top - 3.095}]
 
-    # Lower plates reach the upper vrefn plates at both ends of each column
-    foreach y {7.4 203.1} {
+    # vrefn planes reach the upper vrefn plates through metal 4 pads
+    foreach y [list 108.6 [expr {$top - 2.1}]] {
         rect metal4 [expr {$x - 16.0}] $y [expr {$x + 9.5}] [expr {$y + 1.6}]
         cut via3 [expr {$x - 15.8}] [expr {$y + 0.15}] [expr {$x - 4.0}] [expr {$y + 1.45}]
         cut via4 [expr {$x - 3.0}] [expr {$y + 0.2}] [expr {$x + 9.3}] [expr {$y + 1.4}]

@@ -133,11 +133,35 @@ def test_figures_read_measure_lines(tmp_path):
         model_params.read_figures(path)
 
 
-def test_rails_from_the_top_level(tmp_path):
-    path = tmp_path / "top.spice"
-    path.write_text("rrailp vrefp rp 0.0114\nrrailn vrefn rn 0.0108\n")
-    assert model_params.read_rails(path) == (0.0114, 0.0108)
-    path.write_text("rrailp vrefp rp 0.0114\n")
+RAILS = """* two tap drivers on each rail, with a shared piece and a branch each
+.subckt core vrefp vrefn
+X0 d0a g0a vrefp__s0 vrefp__s0 sky130_fd_pr__pfet_01v8 w=14 l=0.15
+X1 d1a g1a vrefp__s1 vrefp__s1 sky130_fd_pr__pfet_01v8 w=14 l=0.15
+X2 d0a g0a vrefn__s0 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15
+X3 d1a g1a vrefn__s1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15
+Rw0 vrefp vrefp__hub 0.010
+Rw1 vrefp__hub vrefp__s0 0.005
+Rw2 vrefp__hub vrefp__s1 0.007
+Rw3 vrefn vrefn__hub 0.020
+Rw4 vrefn__hub vrefn__s0 0.001
+Rw5 vrefn__hub vrefn__s1 0.003
+.ends core
+"""
+
+
+def test_rails_are_the_pieces_that_the_drivers_share(tmp_path):
+    path = tmp_path / "core.spice"
+    path.write_text(RAILS)
+    rail_p, rail_n = model_params.read_rails(path)
+    assert rail_p * 1e3 == pytest.approx(10.0, rel=1e-6)
+    assert rail_n * 1e3 == pytest.approx(20.0, rel=1e-6)
+
+
+def test_rails_need_the_core_netlist(tmp_path):
+    with pytest.raises(model_params.ParameterError, match="no such file"):
+        model_params.read_rails(tmp_path / "absent.spice")
+    path = tmp_path / "core.spice"
+    path.write_text(RAILS.replace("Rw3 vrefn vrefn__hub", "Rw3 vrefn__far vrefn__hub"))
     with pytest.raises(model_params.ParameterError):
         model_params.read_rails(path)
 
@@ -148,8 +172,10 @@ def test_railed_offset_run_fails(tmp_path):
     edges.write_text("".join(f"{name} = {value}\n" for name, value in edge_figures(0.7e-9, 0.68e-9).items()))
     offset = tmp_path / "offset.log"
     offset.write_text("range_failed = 1\noffset_mv = 4.99\n")
+    rails = tmp_path / "core.spice"
+    rails.write_text(RAILS)
     argv = ["fit", "--legs", str(write_leg_log(tmp_path / "legs.log", legs, g_trim)), "--edges", str(edges),
-            "--offset", str(offset), "--out", str(tmp_path / "model.params")]
+            "--offset", str(offset), "--rails", str(rails), "--out", str(tmp_path / "model.params")]
     assert model_params.main(argv) == 1
     offset.write_text("range_failed = 0\noffset_mv = 0.5\n")
     assert model_params.main(argv) == 0

@@ -16,7 +16,7 @@ class NetlistError(ValueError):
     pass
 
 
-def _parameters(words, number):
+def parameters(words, number):
     values = OrderedDict()
     for word in words:
         if "=" not in word:
@@ -29,8 +29,56 @@ def _parameters(words, number):
     return values
 
 
-def _format(value):
+def format_value(value):
     return f"{value:.6g}"
+
+
+def device_key(model, nodes, values, net=str):
+    """What parallel fingers share, with each node counted as net(node); None for a device that merges with none."""
+    if model in MOS_MODELS:
+        drain, gate, source, bulk = (net(node) for node in nodes)
+        return ("mos", model, gate, bulk, tuple(sorted((drain, source))), values["w"], values["l"])
+    if model in MIM_MODELS:
+        return ("mim", model, tuple(net(node) for node in nodes), values.get("w"), values.get("l"))
+    return None
+
+
+def swap_junctions(values):
+    """Exchange drain and source areas and perimeters, for a finger drawn the other way round."""
+    for first, second in (("ad", "as"), ("pd", "ps")):
+        if first in values and second in values:
+            values[first], values[second] = values[second], values[first]
+
+
+def merged_values(members):
+    """One device's parameters for parallel fingers: mean areas and perimeters, times m."""
+    values = OrderedDict(members[0])
+    for area in AREA_KEYS:
+        if area in values:
+            values[area] = sum(member[area] for member in members) / len(members)
+    if len(members) > 1:
+        values["m"] = len(members)
+    return values
+
+
+def check_transistor(nodes, values, number):
+    if len(nodes) != 4 or not {"w", "l"} <= values.keys():
+        raise NetlistError(f"line {number}: a transistor needs four nodes, w and l")
+    if "m" in values:
+        raise NetlistError(f"line {number}: a transistor that is already multiplied")
+
+
+def check_mim(nodes, number):
+    if len(nodes) != 2:
+        raise NetlistError(f"line {number}: a MIM capacitor needs two nodes")
+
+
+def split_device(words, number):
+    """Nodes, model and parameters of an X line: the model is the last word before the first name=value."""
+    model_index = next((i for i, word in enumerate(words[1:], start=1) if "=" in word), len(words)) - 1
+    if model_index < 2:
+        raise NetlistError(f"line {number}: no model name")
+    return words[1:model_index], words[model_index], parameters(words[model_index + 1:], number)
 
 
 def merge(lines):
@@ -64,27 +112,15 @@ def merge(lines):
             body.append(("text", line))
             continue
 
-        # find the model, the first word with no '=' after the nodes
-        model_index = next((i for i, word in enumerate(words[1:], start=1) if "=" in word), len(words)) - 1
-        if model_index < 2:
-            raise NetlistError(f"line {number}: no model name")
-        model = words[model_index]
-        nodes = words[1:model_index]
-        values = _parameters(words[model_index + 1:], number)
+        nodes, model, values = split_device(words, number)
 
         if model in MOS_MODELS:
-            if len(nodes) != 4 or not {"w", "l"} <= values.keys():
-                raise NetlistError(f"line {number}: a transistor needs four nodes, w and l")
-            if "m" in values:
-                raise NetlistError(f"line {number}: a transistor that is already multiplied")
-            drain, gate, source, bulk = nodes
-            ends = tuple(sorted((drain, source)))
-            key = ("mos", model, gate, bulk, ends, values["w"], values["l"])
+            check_transistor(nodes, values, number)
+            key = device_key(model, nodes, values)
             counts["fingers"] += 1
         elif model in MIM_MODELS:
-            if len(nodes) != 2:
-                raise NetlistError(f"line {number}: a MIM capacitor needs two nodes")
-            key = ("mim", model, tuple(nodes), values.get("w"), values.get("l"))
+            check_mim(nodes, number)
+            key = device_key(model, nodes, values)
             counts["mim"] += 1
         elif model.startswith(RESISTOR_PREFIX) and len(set(nodes)) == 1:
             counts["dummies"] += 1
@@ -99,9 +135,7 @@ def merge(lines):
 
         # swap the junctions of a finger drawn the other way round
         if key[0] == "mos" and nodes[0] != groups[key]["nodes"][0]:
-            for first, second in (("ad", "as"), ("pd", "ps")):
-                if first in values and second in values:
-                    values[first], values[second] = values[second], values[first]
+            swap_junctions(values)
         groups[key]["members"].append(values)
 
     if not ended:
@@ -113,17 +147,11 @@ def merge(lines):
             out.append(item)
             continue
         group = groups[item]
-        members = group["members"]
-        values = OrderedDict(members[0])
-        for area in AREA_KEYS:
-            if area in values:
-                values[area] = sum(member[area] for member in members) / len(members)
-        if len(members) > 1:
-            values["m"] = len(members)
+        values = merged_values(group["members"])
         if item[0] == "mos":
             counts["transistors"] += 1
         words = [group["name"], *group["nodes"], group["model"]]
-        words += [f"{key}={_format(value)}" for key, value in values.items()]
+        words += [f"{key}={format_value(value)}" for key, value in values.items()]
         out.append(" ".join(words))
     return out, counts
 

@@ -7,6 +7,8 @@ import re
 import sys
 from pathlib import Path
 
+import wires
+
 TAPS = 12
 UNITS = [1, 2, 5, 6, 9, 9, 9, 9, 6, 5, 2, 1]
 NEGATIVE = {0, 3, 4, 7, 8, 11}
@@ -22,7 +24,6 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})(?:\s+from=.*)?\s*$")
 LEG_LINE = re.compile(rf"^(base|tap) level=({NUMBER}) code=(\d+)(?: tap=(\d+))?\s*$")
 CURRENT_LINE = re.compile(rf"^current_([pn]) = ({NUMBER})\s*$")
-RAIL_LINE = re.compile(rf"^rrail([pn])\s+\S+\s+\S+\s+({NUMBER})\s*$", re.IGNORECASE)
 
 
 class ParameterError(ValueError):
@@ -188,17 +189,15 @@ def fit_edges(figures):
 
 
 def read_rails(path):
+    """Resistance in ohm that the tap drivers share on vrefp and vrefn, from the core's netlist."""
     path = Path(path)
     if not path.is_file():
         raise ParameterError(f"{path}: no such file")
-    rails = {}
-    for line in path.read_text().splitlines():
-        match = RAIL_LINE.match(line.strip())
-        if match:
-            rails[match.group(1).lower()] = float(match.group(2))
-    if set(rails) != {"p", "n"}:
-        raise ParameterError(f"{path}: expected rrailp and rrailn")
-    return rails["p"], rails["n"]
+    try:
+        values = wires.figures(path, ("vrefp", "vrefn"))
+    except wires.WireError as error:
+        raise ParameterError(str(error)) from None
+    return values["rail_vrefp_mohm"] * 1e-3, values["rail_vrefn_mohm"] * 1e-3
 
 
 def parameter_text(values, header):
@@ -271,7 +270,8 @@ def main(argv=None):
     fit.add_argument("--edges", required=True)
     fit.add_argument("--offset", help="comparator offset run; without it the model's comparator has none")
     fit.add_argument("--noise", help="comparator noise run; without it the model's comparator is silent")
-    fit.add_argument("--rails", default="cells/cuasdac.spice")
+    fit.add_argument("--rails", default="build/extracted/cuasdac_core_wired.spice",
+                     help="the core's netlist with the resistance of vrefp and vrefn")
     fit.add_argument("--vrefp", type=float, default=1.2)
     fit.add_argument("--vrefn", type=float, default=0.0)
     fit.add_argument("--seed", type=int, default=1)
