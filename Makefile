@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 WHOLE_RUN := build/signoff/cuasdac.sim.whole/spec/whole/tt
 
 .PHONY: all setup rtl layout extracted streams coefficients demo test pytest logic cosim signoff clean \
-	comparator trim-sweep mismatch crossed noise model-cases rc-check
+	comparator trim-sweep mismatch crossed noise model-cases rc-check gradient
 
 all: rtl layout extracted streams coefficients
 
@@ -131,6 +131,18 @@ noise:
 rc-check: layout
 	$(SIGNOFF) sim signoff/cuasdac_core.toml core core_levels --corner tt,ff_cold -D core_netlist= \
 	    -j 4 --out build/signoff/rc_check
+
+# Static levels and the centre pair at tt with the units' resistance 1 % low at the array's
+# left end and 1 % high at its right end, against the same runs without the gradient
+GRADIENT_RUN := build/signoff/gradient
+gradient: extracted
+	$(PYTHON) tools/gradient.py build/extracted/cuasdac_core_wired.spice build/layout/cuasdac_core.units \
+	    $(GRADIENT_RUN)_netlist/cuasdac_core.spice --percent 1
+	$(SIGNOFF) sim signoff/cuasdac_core.toml core_levels pair_draw --corner tt --out $(GRADIENT_RUN)_base
+	$(SIGNOFF) sim signoff/cuasdac_core.toml core_levels pair_draw --corner tt \
+	    -D core_netlist=$(GRADIENT_RUN)_netlist/cuasdac_core.spice --out $(GRADIENT_RUN)
+	$(PYTHON) tools/tap_weights.py $(GRADIENT_RUN)_base/spec/core_levels/tt/levels.dat \
+	    $(GRADIENT_RUN)/spec/core_levels/tt/levels.dat
 
 # Design-review cases of the model, at tt unless named
 # IM3 with the 1 ohm feeds left out, and with no edge charge; the model's static levels at tt

@@ -224,6 +224,14 @@ foreach prefix {tp tn} {
     }
 }
 
+# Write the unit table, for runs with a resistance gradient across the array
+set table [open $out/cuasdac_core.units w]
+puts $table "# column x_um active_bottom active_top lower_bottom lower_top"
+for {set i 0} {$i < $columns} {incr i} {
+    puts $table [format "%d %.3f %s %s" $i [ux $i] [join $net($i)] [join $lower($i)]]
+}
+close $table
+
 puts "cuasdac_core: resistor array"
 
 # Dummy rows above and below, so every active unit has like neighbours; the lower one
