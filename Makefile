@@ -62,7 +62,8 @@ test:
 	$(MAKE) -j4 all pytest logic cosim
 	$(MAKE) signoff
 
-pytest: setup
+# The wire tests read the drawn core's resistance extraction
+pytest: setup extracted
 	$(PYTHON) -m pytest -q tests
 
 logic:
@@ -127,7 +128,7 @@ noise:
 	done
 
 # The drawn core's benches on Magic's full resistance extraction at tt and ff_cold, the
-# reference for the reduced netlist of make extracted (about an hour on four cores)
+# reference for the reduced netlist of make extracted (about 40 minutes on four cores)
 rc-check: layout
 	$(SIGNOFF) sim signoff/cuasdac_core.toml core core_levels --corner tt,ff_cold -D core_netlist= \
 	    -j 4 --out build/signoff/rc_check

@@ -72,7 +72,9 @@ cloadp outp 0 300f
 cloadn outn 0 300f
 
 * Source stepping only: gmin stepping takes about 970 iterations an operating point at ff_cold.
-.options gminsteps=0
+* KLU takes an operating point of the core's full resistance extraction in about 25 s at
+* ff_cold, where the default solver takes 9 minutes.
+.options gminsteps=0 klu
 
 .control
 set num_threads=1

@@ -1,17 +1,8 @@
 #!/usr/bin/env python3
-"""Resistance of the core's current-carrying nets, reduced exactly at DC, and its figures
-
-    wires.py reduce RC_NETLIST OUT_NETLIST
-    wires.py figures NETLIST [--net outp ...]
-
-reduce turns Magic's resistance and capacitance extraction into the netlist that the benches
-simulate: fingers merged as tools/merge_fingers.py merges them, every net but outp, outn,
-vrefp and vrefn collapsed to one node, and those four nets' resistor networks reduced (Kron
-reduction, a Schur complement of the conductance matrix) onto their ports and device terminals.
-figures measures the output wiring and the reference rails on either netlist.
-"""
+"""Wiring resistance of the drawn core"""
 
 import argparse
+import heapq
 import re
 import sys
 import time
@@ -31,8 +22,6 @@ RES_UNIT = "sky130_fd_pr__res_high_po"
 PFET = "sky130_fd_pr__pfet_01v8"
 TAP_DRAIN = re.compile(r"d(\d+)[ab]")
 TAPS = 12
-# A reduced conductance below this part of its net's largest is left out
-NEGLIGIBLE = 1e-9
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
 
@@ -42,7 +31,7 @@ class WireError(ValueError):
 
 
 def net_of(node):
-    """A piece NET__suffix of a resistance extraction belongs to NET."""
+    """Net of a node, as the extraction names a piece NET__suffix."""
     return node.split("__", 1)[0]
 
 
@@ -59,7 +48,7 @@ class Device:
 
 
 class Netlist:
-    """One flat subcircuit: its header, comments, devices, resistors and capacitors."""
+    """One flat subcircuit with its devices, resistors and capacitors"""
 
     def __init__(self, path, strict):
         path = Path(path)
@@ -104,7 +93,7 @@ class Netlist:
                 a, b, farad = self._branch(words, where)
                 if farad < 0:
                     raise WireError(f"{where}: capacitor {words[0]} of {farad} F")
-                self.capacitors.append((words[0], a, b, farad, words[3]))
+                self.capacitors.append((words[0], a, b, farad))
             else:
                 raise WireError(f"{where}: unexpected element {words[0]}")
         if self.header is None:
@@ -146,16 +135,18 @@ def _logical_lines(path):
 
 
 class Groups:
-    """Devices as the merged netlist has them, and the kept node of each terminal on the four nets.
+    """Merged devices, and the pieces that each of their terminals joins on the four nets
 
-    Fingers merge as tools/merge_fingers.py merges them, with pieces counted by their net.
-    A merged device's terminal on one of the four nets joins all its fingers' pieces there;
-    a pfet's n-well joins its source, or else its drain, on the same net. MIM units are kept apart."""
+    Fingers merge as in tools/merge_fingers.py. A pfet's n-well takes the node of its source, or
+    else of its drain, when it lies on the same net, so that the merged device has one node there.
+    """
 
     def __init__(self, netlist):
         self.groups = OrderedDict()
         self.mims = []
         self.dummies = 0
+
+        # group fingers, set MIM units aside
         for device in netlist.devices:
             if device.model in fingers.MIM_MODELS:
                 self.mims.append(device)
@@ -167,7 +158,7 @@ class Groups:
             key = fingers.device_key(device.model, device.nodes, device.values, net_of) or ("one", device.name)
             self.groups.setdefault(key, []).append(device)
 
-        # terminal (group index, position) -> the pieces joined there
+        # collect the pieces at each terminal
         self.terminals = OrderedDict()
         self.keys = list(self.groups)
         for index, members in enumerate(self.groups.values()):
@@ -185,14 +176,12 @@ class Groups:
 
     @staticmethod
     def oriented(first, finger):
-        """A finger's nodes in its merged device's order."""
         nodes = list(finger.nodes)
         if Groups.swapped(first, finger):
             nodes[0], nodes[2] = nodes[2], nodes[0]
         return nodes
 
     def terminal(self, index, position):
-        """A terminal's key; a pfet's n-well shares the key of its source or drain on the same net."""
         first = self.groups[self.keys[index]][0]
         if first.model == PFET and position == 3:
             for end in (2, 0):
@@ -202,10 +191,12 @@ class Groups:
 
 
 class Network:
-    """One of the four nets: its pieces joined where a merged device joins them, and its conductances."""
+    """One of the four nets, its pieces joined into classes at the merged terminals"""
 
     def __init__(self, name, netlist, groups):
         self.name = name
+
+        # list the pieces
         pieces = OrderedDict()
         if name in netlist.ports:
             pieces[name] = None
@@ -220,7 +211,7 @@ class Network:
         self.pieces = list(pieces)
         self.nodes = len(self.pieces)
 
-        # classes of pieces joined by a terminal
+        # join the pieces of each terminal
         parent = {piece: piece for piece in self.pieces}
 
         def find(piece):
@@ -251,6 +242,7 @@ class Network:
             kept[cls] = None
         self.kept = list(kept)
 
+        # sum parallel conductances between classes
         rows, cols, values = [], [], []
         self.resistors = 0
         for _, a, b, ohm in netlist.resistors:
@@ -262,7 +254,6 @@ class Network:
                 rows.append(i)
                 cols.append(j)
                 values.append(1.0 / ohm)
-        # conductance between classes, parallel resistors summed, each pair once in both orders
         pairs = coo_matrix((values, (rows, cols)), shape=(self.size, self.size)).tocsr()
         self.adjacency = (pairs + pairs.T).tocsr()
         self.adjacency.sum_duplicates()
@@ -272,38 +263,30 @@ class Network:
         _, self.component = connected_components(self.adjacency, directed=False)
 
     def check_reached(self):
-        """Every piece must reach the port through the net's resistors."""
         if self.port is None:
             raise WireError(f"net {self.name}: no port {self.name}")
         apart = [piece for piece in self.pieces if self.component[self.index[piece]] != self.component[self.port]]
         if apart:
             raise WireError(f"net {self.name}: {len(apart)} pieces never reach the port, such as {apart[0]}")
 
-    def nearest_kept(self):
-        """For each class, the kept class with the least resistance to it."""
+    def links(self):
+        """Conductance from each class to each of its neighbours."""
+        links = [{} for _ in range(self.size)]
+        matrix = self.adjacency.tocoo()
+        for i, j, conductance in zip(matrix.row.tolist(), matrix.col.tolist(), matrix.data.tolist()):
+            links[i][j] = conductance
+        return links
+
+    def nearest(self, targets):
+        """For each class, the class of targets with the least resistance to it."""
         weights = self.adjacency.copy()
         weights.data = 1.0 / weights.data
-        _, _, sources = dijkstra(weights, directed=False, indices=self.kept, min_only=True,
+        _, _, sources = dijkstra(weights, directed=False, indices=targets, min_only=True,
                                  return_predecessors=True)
         return sources
 
-    def reduced(self):
-        """Kron reduction onto the kept classes: the conductance matrix that they see at DC."""
-        kept = np.array(self.kept, dtype=int)
-        mask = np.ones(self.size, dtype=bool)
-        mask[kept] = False
-        eliminated = np.flatnonzero(mask)
-        g = self.laplacian
-        g_kk = g[kept][:, kept].toarray()
-        if len(eliminated) == 0:
-            return g_kk
-        g_ee = g[eliminated][:, eliminated].tocsc()
-        g_ek = g[eliminated][:, kept].toarray()
-        solved = splu(g_ee).solve(g_ek)
-        return g_kk - g[kept][:, eliminated] @ solved
-
     def grounded_solver(self):
-        """Solve G v = i on the port's component with the port held at 0 V; v for every class."""
+        """Solver of G v = i on the port's component with the port held at 0 V."""
         inside = np.flatnonzero(self.component == self.component[self.port])
         free = inside[inside != self.port]
         if len(free) == 0:
@@ -317,6 +300,76 @@ class Network:
         return solve
 
 
+def eliminate(network):
+    """Conductances left once a net's internal classes are eliminated, and the internal classes that stay.
+
+    Star-mesh elimination is exact at DC. The class taken next is always the one that adds the
+    fewest resistors, but the count can fall again after it has risen, so the whole order is worked
+    out first and then replayed up to the point with the fewest resistors.
+    """
+    order = _elimination_order(network)
+    links = network.links()
+    for cls in order:
+        _star_mesh(links, cls)
+    gone = set(order) | set(network.kept)
+    return links, [cls for cls in range(network.size) if cls not in gone]
+
+
+def _elimination_order(network):
+    links = network.links()
+    kept = set(network.kept)
+    scores = {cls: _added(links, cls) for cls in range(network.size) if cls not in kept}
+    queue = [(added, cls) for cls, added in scores.items()]
+    heapq.heapify(queue)
+    count = sum(map(len, links)) // 2
+    order, best, fewest = [], 0, (count, len(scores))
+    while queue:
+        added, cls = heapq.heappop(queue)
+        if scores.get(cls) != added:
+            continue
+        del scores[cls]
+        neighbours = _star_mesh(links, cls)
+        order.append(cls)
+        count += added
+        if (count, len(scores)) < fewest:
+            best, fewest = len(order), (count, len(scores))
+
+        # rescore the classes whose neighbourhood changed
+        touched = set(neighbours)
+        for other in neighbours:
+            touched.update(links[other])
+        for other in touched:
+            if other in scores:
+                scores[other] = _added(links, other)
+                heapq.heappush(queue, (scores[other], other))
+    return order[:best]
+
+
+def _added(links, cls):
+    """Resistors that eliminating a class adds, less those that it removes."""
+    neighbours = list(links[cls])
+    missing = 0
+    for position, a in enumerate(neighbours):
+        around = links[a]
+        missing += sum(1 for b in neighbours[position + 1:] if b not in around)
+    return missing - len(neighbours)
+
+
+def _star_mesh(links, cls):
+    star = links[cls]
+    links[cls] = {}
+    total = sum(star.values())
+    neighbours = list(star)
+    for a in neighbours:
+        del links[a][cls]
+    for position, a in enumerate(neighbours):
+        for b in neighbours[position + 1:]:
+            conductance = star[a] * star[b] / total
+            links[a][b] = links[a].get(b, 0.0) + conductance
+            links[b][a] = links[b].get(a, 0.0) + conductance
+    return neighbours
+
+
 def reduce(source, target, out=None, err=None):
     out, err = out or sys.stdout, err or sys.stderr
     start = time.monotonic()
@@ -326,39 +379,54 @@ def reduce(source, target, out=None, err=None):
     if not groups.groups:
         raise WireError(f"{source}: no device found")
 
-    names = {}          # piece of one of the four nets -> its node in the output
-    resistors, summary, dropped = [], [], 0
+    # reduce the four nets
+    names = {}
+    resistors, summary = [], []
     for name in NETS:
         network = Network(name, netlist, groups)
         if network.nodes == 0:
             continue
         network.check_reached()
         print(f"reducing {name}: {network.nodes} nodes, {network.resistors} resistors", file=err)
+        links, junctions = eliminate(network)
         label = {network.port: name}
         for cls in network.kept:
             label.setdefault(cls, f"{name}__w{len(label)}")
-        nearest = network.nearest_kept()
+        for count, cls in enumerate(junctions, start=1):
+            label[cls] = f"{name}__j{count}"
+
+        # move eliminated pieces to their nearest node
+        nearest = network.nearest(list(label))
         for piece in network.pieces:
             names[piece] = label[nearest[network.index[piece]]]
-        branches, left_out = _branches(network)
-        for i, j, ohm in branches:
-            resistors.append(f"Rw{len(resistors)} {label[i]} {label[j]} {ohm:.10g}")
-        dropped += left_out
-        summary.append((name, network.nodes, network.resistors, len(network.kept), len(branches)))
+
+        # write each remaining conductance once
+        position = {cls: rank for rank, cls in enumerate(label)}
+        branches = 0
+        for cls in label:
+            for other, conductance in links[cls].items():
+                if position[other] > position[cls]:
+                    resistors.append(f"Rw{len(resistors)} {label[cls]} {label[other]} {1.0 / conductance:.10g}")
+                    branches += 1
+        summary.append((name, network.nodes, network.resistors, len(label) - len(junctions), len(junctions),
+                        branches))
 
     def node(piece):
         return names.get(piece, net_of(piece))
 
     devices, mims = _devices(groups, node)
-    capacitors = []
-    for cname, a, b, _, text in netlist.capacitors:
+
+    # merge parallel capacitors
+    merged = OrderedDict()
+    for cname, a, b, farad in netlist.capacitors:
         a, b = node(a), node(b)
         if a != b:
-            capacitors.append(f"{cname} {a} {b} {text}")
+            merged.setdefault(frozenset((a, b)), [cname, a, b, 0.0])[3] += farad
+    capacitors = [f"{cname} {a} {b} {farad:.10g}" for cname, a, b, farad in merged.values()]
 
     header = [f"* generated by tools/wires.py from {Path(source).name}: fingers merged, every net but "
-              f"{', '.join(NETS)} one node, their resistance reduced exactly at DC onto ports and device terminals",
-              f"* Rw: reduced conductances below {NEGLIGIBLE:g} of their net's largest left out ({dropped} of them)"]
+              f"{', '.join(NETS)} one node, their resistance reduced exactly at DC onto ports, device terminals "
+              "and a few wire nodes, parallel capacitors merged"]
     body = [netlist.header] + devices + resistors + capacitors + [f".ends {netlist.name}"]
     target = Path(target)
     target.parent.mkdir(parents=True, exist_ok=True)
@@ -367,34 +435,15 @@ def reduce(source, target, out=None, err=None):
     transistors = [members for members in groups.groups.values() if members[0].model in fingers.MOS_MODELS]
     print(f"{sum(map(len, transistors))} fingers became {len(transistors)} transistors, {len(groups.mims)} MIM units "
           f"became {mims}, {groups.dummies} shorted dummies dropped", file=out)
-    for name, nodes, before, kept, after in summary:
-        print(f"{name}: {nodes} nodes and {before} resistors became {kept} kept nodes and {after} resistors", file=out)
+    for name, nodes, before, kept, junctions, after in summary:
+        print(f"{name}: {nodes} nodes and {before} resistors became {kept} kept nodes, {junctions} wire nodes "
+              f"and {after} resistors", file=out)
+    print(f"{len(netlist.capacitors)} capacitors became {len(capacitors)}", file=out)
     print(f"wrote {target} in {time.monotonic() - start:.1f} s", file=out)
 
 
-def _branches(network):
-    """Resistors (kept class, kept class, ohm) of a net's reduced network, and how many were negligible."""
-    matrix = network.reduced()
-    count = len(network.kept)
-    upper = -matrix[np.triu_indices(count, 1)]
-    largest = upper.max() if count > 1 else 0.0
-    branches, dropped = [], 0
-    for i in range(count):
-        for j in range(i + 1, count):
-            conductance = -matrix[i, j]
-            if abs(conductance) <= NEGLIGIBLE * largest:
-                dropped += 1
-            elif conductance < 0:
-                raise WireError(f"net {network.name}: negative conductance {conductance} in the reduction")
-            else:
-                branches.append((network.kept[i], network.kept[j], 1.0 / conductance))
-    return branches, dropped
-
-
 def _devices(groups, node):
-    """Device lines in the order of their first fingers, and the number of MIM devices.
-
-    MIM units snap to the kept nodes nearest to their plates, and merge where they land on one pair."""
+    """Device lines in the order of their first fingers, and the number of MIM devices."""
     lines = []
     for index, members in enumerate(groups.groups.values()):
         first = members[0]
@@ -410,6 +459,7 @@ def _devices(groups, node):
             nodes.append(node(groups.terminals[terminal][0]) if terminal in groups.terminals else net_of(piece))
         lines.append((first.number, _device_line(first.name, nodes, first.model, fingers.merged_values(merged))))
 
+    # snap MIM units to the nodes nearest their plates, merge those that land on one pair
     mims = OrderedDict()
     for unit in groups.mims:
         nodes = [node(piece) for piece in unit.nodes]
@@ -426,8 +476,11 @@ def _device_line(name, nodes, model, values):
 
 
 def output_ohm(network, groups):
-    """Series resistance of an output's wiring: every unit terminal on it injects one current, the port
-    is held at 0 V, and the mean of those terminals' voltages is divided by the total current."""
+    """Series resistance of an output's wiring
+
+    Every unit terminal on the output injects the same current with the port held at 0 V. The
+    figure is the mean voltage of those terminals divided by the total current.
+    """
     terminals = []
     for (index, position), cls in network.terminal_class.items():
         members = groups.groups[groups.keys[index]]
@@ -441,9 +494,12 @@ def output_ohm(network, groups):
 
 
 def rail_mohm(network, groups):
-    """Resistance that the tap drivers share on a rail: each driver's source in turn takes a unit current,
-    the port is held at 0 V and the others are open; the mean over ordered pairs j != k of V_k / I_j.
-    A driver is a merged transistor, all its fingers' sources one node, whose drain is d<k>a or d<k>b."""
+    """Resistance that the tap drivers share on a rail
+
+    Each driver's source in turn takes a unit current with the port held at 0 V. The figure is the
+    mean of V_k / I_j over ordered pairs j != k. A driver is a merged transistor whose drain is
+    d<k>a or d<k>b.
+    """
     sources = []
     for (index, position), cls in network.terminal_class.items():
         first = groups.groups[groups.keys[index]][0]
@@ -495,10 +551,10 @@ def figures(path, nets=NETS, err=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
     reducing = commands.add_parser("reduce", help="write the netlist that the benches simulate")
-    reducing.add_argument("source", type=Path)
+    reducing.add_argument("source", type=Path, help="Magic's resistance and capacitance extraction")
     reducing.add_argument("target", type=Path)
     measuring = commands.add_parser("figures", help="print the output and rail figures")
     measuring.add_argument("netlist", type=Path)
