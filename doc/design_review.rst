@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the specification, the locked limits and the plan. They worked concrete cases by hand (network solves, a behavioural modulator, the kit's matching data) and ran no circuit simulation. A second review of the plan added DR11, and a review of the first landing (its netlists, benches, controller, measurement code and the waveforms of a CI run) added DR12 to DR20. Each finding below names the test or run that covers it in this project, or says what it waits for. Runs C, D and E are CI runs on 2026-12-20, described in the datasheet.
+The plan was reviewed before design by reviewers who had only the specification, the locked limits and the plan. They worked concrete cases by hand (network solves, a behavioural modulator, the kit's matching data) and ran no circuit simulation. A second review of the plan added DR11, a review of the first landing (its netlists, benches, controller, measurement code and the waveforms of a CI run) added DR12 to DR20, and a review of the drawn core, the model and the flow added DR21 to DR35. Each finding below names the test or run that covers it in this project, or says what it waits for. Runs C to F are CI runs on 2026-12-20, listed with their commits in the README.
 
 The interleaved searches of DR19 change the calibration sequence of the plan. That change has not had a review of its own by reviewers outside the design yet.
 
@@ -22,8 +22,8 @@ The interleaved searches of DR19 change the calibration sequence of the plan. Th
    * - DR2
      - high
      - At ff_cold Ru is 17 % low, so the 1 ohm references give 0.24 % FS of static-level deviation alone. Gaps in reachable D, 0.1 ohm rails and a trim at an end code push it past 0.3 %.
-     - Coefficients that reach every D from 0 to K. Rails of 12.0 and 10.8 mohm in the drawn core (``tools/rails.py``), put back beside the extracted core. ``levels`` holds the trim at code 32.
-     - ``levels`` at all four corners in run C, on the extracted core; ``core.rail_vrefp_mohm`` and ``core.rail_vrefn_mohm`` held to 20 mohm in ``signoff/cuasdac_core.toml``.
+     - Coefficients that reach every D from 0 to K. The rails' resistance is in the simulated netlist of the drawn core (DR21, DR22). ``levels`` holds the trim at code 32.
+     - ``levels`` and ``core_levels`` at all four corners in run F, on the extracted core with its wiring resistance.
    * - DR3
      - high
      - A trim ladder joined to tap 5's driver node moves the weight by only ±0.1 %, so the search runs to a rail.
@@ -115,4 +115,45 @@ The interleaved searches of DR19 change the calibration sequence of the plan. Th
      - Hold the post-trim mismatch itself to 0.1 % (DR13).
      - As DR13.
 
-Also noted in the review of the first landing and now closed: ``benches/clkbuf.sp`` loads ``clkn`` with 120 fF, its real fan-out, and the skew is quoted for that load; the trim ladder's monotonicity is quoted from all 64 codes (``make trim-sweep``). The comparator's 55 µm MIM plates exceed the kit generator's 30 µm limit and are to be split when the comparator is drawn.
+   * - DR21
+     - high
+     - The capacitance-only extraction hid 22.6 and 24.1 ohm of output wiring (0.4 µm metal 2 exits, lanes fed at one point), which took ``core`` to 186.2 mV at tt, and the lanes bent the static levels.
+     - Output straps of metal 3 and 4 over the active row, every unit on its own via stack, exits 15.6 and 16.5 µm wide (``doc/notes/core-output-exits.md``). Every bench that holds the drawn core simulates Magic's resistance extraction with the four current-carrying nets reduced exactly at DC (``tools/wires.py``).
+     - Project rows ``output_outp`` and ``output_outn`` (1 ohm) in ``signoff/cuasdac_core.toml``, run F. ``core`` and ``core_levels`` on the reduced netlist against the full resistance extraction at tt and ff_cold (``make rc-check``, datasheet). ``core_levels`` at ff_cold moves by at most 0.086 %FS between the capacitance-only and the wired netlist.
+   * - DR22
+     - medium
+     - ``tools/rails.py`` ignored a rail's length, so its rows could not fail, and the Vref+ crossings between MIM columns were narrow.
+     - ``tools/rails.py`` retired. The rail figure is the mean transfer resistance between the tap drivers' sources on the reduced netlist. The lowest MIM row gave way to straps of metal 4 and 5 over the drivers.
+     - ``tests/test_wires.py``: strips of 10, 100 and 1000 µm, a moved pin and a narrowed crossing drawn in Magic and extracted. Project rows ``rail_vrefp`` and ``rail_vrefn`` (30 mohm) miss at 68.3 and 37.5 mohm after three attempts and stand in ``signoff/pending`` (``doc/notes/core-reference-rails.md``). ``levels``, ``whole`` and ``model.im3_dbc`` carry the drawn rails (run F).
+   * - DR23
+     - medium
+     - The array was mirror-symmetric, so a gradient moved taps k and 11-k in opposite directions.
+     - Side a of every outer tap on the left and side b at the mirrored column, taps 5 and 6 interleaved. Every tap's centroid is on the centre, taps 5 and 6 within half a column.
+     - ``make layout`` prints each tap's centroid offset. ``make gradient`` (±1 % across the array) moves every tap weight by at most GRAD_TAP and each pair k, 11-k apart by at most GRAD_PAIR (datasheet).
+   * - DR24 to DR28
+     - high to medium
+     - The model's agreement sees only the carrier, the SNDR miss is set by the taps' rise-fall skew, and the parameter file and the measurement commands have gaps in their tests.
+     - Not built yet.
+     - None yet. The SNDR account in the datasheet and ``signoff/pending`` is corrected.
+   * - DR29
+     - medium
+     - Tap 5's gate lines carried about three times tap 6's wiring, because they fed the trim multiplexers, so tap 5 switched 31 to 60 ps late.
+     - The trim takes tap 5's data from its own buffers (``cuasdac_gate_copy``), and tap 6's gate lines carry identical buffers, in the schematic and the layout (``doc/notes/core-gate-line-copies.md``).
+     - ``pair_edges`` at every corner, held to 5 ps by the project row ``centre_pair_edges`` (run F).
+   * - DR30 to DR33
+     - medium to low
+     - The crossing from ``clk_cal`` into ``clkp`` is untimed, ``sample`` may fall late, the flow gates only routing and slack, and ``comp_decide`` does not use the controller's timing.
+     - Not built yet.
+     - None yet.
+   * - DR34
+     - high
+     - An integrator cannot place the macro: one block is drawn, there is no macro layout or LEF, and the datasheet has no operating conditions, interface timing or start-up behaviour.
+     - Each undrawn block, the macro layout and its LEF stand in ``signoff/pending``. The datasheet's tables of operating conditions, interface timing and start-up are not written yet.
+     - ``signoff/pending``.
+   * - DR35
+     - medium
+     - Skipped or unmet checks were not written down plainly.
+     - The README and datasheet say which blocks are drawn, that antenna rules are not run and that the comparator's MIM plates must be split. The 30-minute aim for CI stands in ``signoff/pending``, and the README lists every run with its commit.
+     - The README and the datasheet.
+
+Not closed: the comparator's 55 µm MIM plates exceed the kit generator's 30 µm limit and the full KLayout deck's 40 µm, and must be split when the comparator is drawn (``signoff/pending``). Closed in the review of the first landing: ``benches/clkbuf.sp`` loads ``clkn`` with 120 fF, its real fan-out, and the skew is quoted for that load; the trim ladder's monotonicity is quoted from all 64 codes (``make trim-sweep``).

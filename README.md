@@ -18,26 +18,26 @@ The filter taps are -1 2 5 -6 -9 9 9 -9 -6 5 2 -1 (K = 64, Ru = 3.2 kohm), a lea
 
 ## Results
 
-Every figure below comes from the CI runs of this design on 2026-12-20 (`.ci/run` on a fresh clone, runs D and E, which gave the same figures), with the core drawn and extracted and the other blocks as schematics, or from the real-number model where the row says so. The datasheet (`doc/datasheet.md`) gives every corner.
+Every figure below comes from the CI run of this design on 2026-12-20 (`.ci/run` on a fresh clone, run F), with the core drawn and extracted and the other blocks as schematics, or from the real-number model where the row says so. The drawn core's benches simulate its capacitance and the resistance of `outp`, `outn`, Vref+ and Vref- from Magic's resistance extraction. The datasheet (`doc/datasheet.md`) gives every corner.
 
-| Row | Limit | Worst corner | Figure | Status |
-|---|---|---|---|---|
-| `carrier`: 100 MHz carrier, -4 dBFS stream, whole macro | ≥ 200 mV, extracted | ss_hot | 213.3 mV | met |
-| `mixing_tone`: 300 MHz tone less 100 MHz tone | ±4 dB, extracted | ss_cold | -2.21 dB | met |
-| `function_tt` and `function`: carrier after calibration | ≥ 200 mV | ss_hot | 213.3 mV (230.8 mV at tt) | met |
-| `cal_time`: calibration time | ≤ 1000 ns | ss_cold | 620.9 ns | met |
-| `static_levels`: deviation from the best-fit line | ≤ 0.3 %FS | ff_cold | 0.237 %FS | met |
-| `power`: mixing mode at tt | ≤ 45 mW | tt | 29.9 mW | met |
-| `pair_mismatch`: centre pair after calibration, 6 samples | ≤ 0.3 % | sample 3 | 0.063 % | met |
-| `core_carrier`: schematic taps on the extracted core | ≥ 200 mV | ss_hot | 213.2 mV | met |
-| `logic_bench`, `logic_reset`: controller testbench in Icarus | 0 failures, 0 unknown outputs | | 0 and 0 | met |
-| `im3`: two -10 dBFS tones after trim, 6 samples and 4 corners | ≤ -60 dBc, model | tt sample 1 | -62.5 dBc (-61.6 dBc at ss_cold and ff_cold) | met |
-| `agreement`: model carrier less transistors' | ±0.3 dB, extracted | ss_cold | -0.069 dB | met |
-| `sndr`: SNDR over 98 to 102 MHz | ≥ 55 dB, model, stretch | ss_cold | 54.6 dB (58.6 to 62.8 dB elsewhere) | missed, printed |
-| `stopband`: 120 to 140 MHz below the unfiltered stream | ≥ 30 dB, model, stretch | every corner | 7.1 dB | missed, printed |
-| `flow_routing`, `flow_setup`, `flow_hold`: controller on sky130hd | 0 violations, slack ≥ 0 at slow and fast, 5 % derate | | 0, 0.174 ns and 0.114 ns | met |
+RESULTS_TABLE
 
-The project adds rows of its own: `cal_fail` is 0 and taps 5 and 6 never read the same bit under the calibration pattern at any corner, the compared pattern reaches the drivers at least 14.5 ns before the strobe, the trim's middle step stays positive, and the centre pair after calibration is held to 0.1 %. The controller testbench also passes on the synthesised netlist with the kit's cell models. `signoff/cuasdac_core.toml` ends in SIGNOFF PASS: DRC clean, LVS matched, the carrier and both reference rails met, and the planted layout fault caught. `signoff/cuasdac.toml` ends in SIGNOFF PASS, with its logic fault and two circuit faults caught (a tap predriver gate on the wrong node fails `static_levels`, and a predriver pfet left at one finger fails `im3`). The stretch rows gate nothing, and they stand in `signoff/pending` with the cost of CI.
+The project adds rows of its own: `cal_fail` is 0 and taps 5 and 6 never read the same bit under the calibration pattern at any corner, the compared pattern reaches the drivers at least 10 ns before the strobe, the trim's middle step stays positive, and the centre pair after calibration is held to 0.1 %. The controller testbench also passes on the synthesised netlist with the kit's cell models. `signoff/cuasdac.toml` holds the logic fault and two circuit faults (a tap predriver gate on the wrong node fails `static_levels`, and a predriver pfet left at one finger fails `im3`), and `signoff/cuasdac_core.toml` a layout fault (a via row from the pfet sources to Vref+ left out), which LVS catches.
+
+The stretch rows gate nothing. Every open item, with its figure and reason, stands in `signoff/pending`, which CI prints at the end.
+
+### What is drawn and checked
+
+Only the resistor core (drivers, unit array, trim ladders and decoupling) is drawn, in `layout/cuasdac_core.tcl`. The tap cell, the comparator, the clock buffer, the divider and the delay line are schematics with junction areas and estimated wire loads, and the macro has no layout and no LEF of its own yet. signoff runs DRC (the kit's KLayout deck and Magic) and LVS on the core, but no antenna rules. The comparator's 55 µm MIM sampling plates must be split when it is drawn, because the kit's generator stops at 30 µm and its full KLayout deck flags plates over 40 µm.
+
+### Runs
+
+| Run | Commit | What it was |
+|---|---|---|
+| C | 2d20d0d | `.ci/run` on a fresh clone, the first drawn core (capacitance-only extraction) |
+| D | c1ea51c | `.ci/run` on a fresh clone, the model, the agreement and the flow added |
+| E | bc91d17 | `.ci/run` on a fresh clone, scripts and documents changed after D |
+| F | RUN_F_COMMIT | `.ci/run` on a fresh clone, the redrawn core with its wiring resistance in every bench |
 
 ## Running it
 
@@ -55,7 +55,7 @@ Build everything from source (the controller, the drawn core and its extraction)
 make test
 ```
 
-`make test` took 34.6 minutes on 8 cores in run E, with 237 CPU minutes of ngspice analysis, most of it in the transistor runs of `whole` and `calibrate`. The CPU minutes are above the project's aim of 200 and stand in `signoff/pending`. The wall time is inside 35 minutes by only 0.4, and the run before it, the same work on the same machine, took 44.6 minutes. While you work on one block, run one bench at one corner, for example `signoff sim signoff/cuasdac.toml levels --corner tt`. Longer runs stay outside CI and are recorded in the datasheet: `make comparator` (decision, noise, step response and offset over 30 samples), `make trim-sweep` (all 64 trim codes), `make mismatch` (200 draws of the centre pair), `make crossed` (each block's shortest bench at the crossed corners of `corners/crossed.toml`), `make noise` (output noise from `.noise` at four corners) and `make model-cases` (the model's design-review cases at tt).
+`make test` took RUN_F_WALL minutes on 8 cores in run F, with RUN_F_CPU CPU minutes of ngspice analysis, most of it in the transistor runs of `whole` and `calibrate`. The specification aims CI at 30 minutes, and the project aims at 200 CPU minutes, so that a 2-core machine finishes inside CI's 120 minutes. While you work on one block, run one bench at one corner, for example `signoff sim signoff/cuasdac.toml levels --corner tt`. Longer runs stay outside CI and are recorded in the datasheet: `make comparator` (decision, noise, step response and offset over 30 samples), `make trim-sweep` (all 64 trim codes), `make mismatch` (200 draws of the centre pair), `make crossed` (each block's shortest bench at the crossed corners of `corners/crossed.toml`), `make noise` (output noise from `.noise` at four corners), `make model-cases` (the model's design-review cases at tt), `make rc-check` (the drawn core's `core` and `core_levels` on Magic's full resistance extraction at tt and ff_cold) and `make gradient` (static levels and the centre pair with a resistance gradient across the array).
 
 To use the model in your own simulation, compile `model/cuasdac_model.sv` with `rtl/cuasdac_cal.sv` and pass `+model_params=FILE`, a parameter file written by `tools/model_params.py` (the datasheet's section on the model lists the parameters).
 
@@ -69,7 +69,7 @@ To use the model in your own simulation, compile `model/cuasdac_model.sv` with `
 | `model/` | the real-number model of the macro and the bandpass sigma-delta modulator |
 | `flow/` | the controller's OpenROAD configuration, constraints and flow script |
 | `benches/` | the ngspice decks that `signoff` runs, and the model and agreement commands with their block decks |
-| `tools/` | coefficient design, stream writer, measurements, rail resistance, finger merge and plots |
+| `tools/` | coefficient design, stream writer, measurements, the wiring reduction of the drawn core, finger merge, gradient runs and plots |
 | `tests/` | tests of the tools and the modulator, the co-simulation port map, the planted faults, and `cases/` with the committed streams |
 | `signoff/` | the two configurations, the copies of the locked limits and `pending` |
 | `corners/` | the crossed-corner configuration, run by `make crossed` only |

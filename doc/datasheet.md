@@ -147,7 +147,7 @@ The six fixed-seed mismatch samples at tt, each with its own block runs:
 | comparator offset from its block run | -0.516 mV | 0.021 mV | 0.187 mV | 0.121 mV | -0.189 mV | -0.250 mV |
 | trim code | 32 | 30 | 32 | 33 | 32 | 34 |
 
-The worst IM3 of the mismatch set is -62.5 dBc, 2.5 dB inside the limit, and the worst over the corners is -61.6 dBc at ss_cold and ff_cold. Most of it is the reference drop of DR4: with the 1 ohm feeds left out the model gives -70.2 dBc at tt. The SNDR over 98 to 102 MHz is limited by the circuit's third-order terms, because the tone's third harmonic aliases to 98.48 MHz inside the band; the modulator alone gives 63.2 dB. Twelve taps remove only about 7 dB of shaped noise between 120 and 140 MHz, so the stopband goal is not met, as the plan's review expected (DR8).
+The worst IM3 of the mismatch set is -62.5 dBc, 2.5 dB inside the limit, and the worst over the corners is -61.6 dBc at ss_cold and ff_cold. Most of it is the reference drop of DR4: with the 1 ohm feeds left out the model gives -70.2 dBc at tt. The SNDR over 98 to 102 MHz is set by the taps' rise-fall skew (`t_skew`), which folds shaped noise into the band. The design review of the model (DR25) ran it with the skew set to zero and got 63.2 dB and -64.8 dBc at ss_cold, against 54.6 dB and -61.6 dBc with the measured -26.1 ps, and found the tone's third harmonic, which aliases to 98.48 MHz, at -77 to -80 dBc. That run was not repeated here. Twelve taps remove only about 7 dB of shaped noise between 120 and 140 MHz, so the stopband goal is not met, as the plan's review expected (DR8).
 
 Parameters taken from the block runs of run D:
 
@@ -205,23 +205,69 @@ The gate-level bench runs the flops in zero time, as the RTL does, because the t
 
 ## Drawn core
 
-`layout/cuasdac_core.tcl` draws the core with the kit's device generators (`make layout`). The unit array is one row of 176 columns between dummy rows, all inside a guard ring, with the taps placed as a common centroid: taps 5 and 6 interleave about the centre line, each pair k and 11-k is mirrored about it, and the two sides of each tap alternate unit by unit. Each tap's drivers sit under its own units, the two R-2R trim ladders and their twelve bit cells sit beside tap 5, and 102 stacked pairs of 30 µm MIM capacitors (0.37 nF at tt) cover the array and drivers.
+`layout/cuasdac_core.tcl` draws the core with the kit's device generators (`make layout`). It is the only block drawn so far. The tap cell, the comparator, the clock buffer, the divider and the delay line are schematics, and the macro has no layout or LEF of its own yet (`signoff/pending`).
+
+The unit array is one row of 176 res_high_po columns between two dummy rows, inside a guard ring. The taps are placed as a common centroid. Side a of each outer tap lies on the left half and side b at the mirrored column on the right, taps k and 11-k alternating from the ends inwards, and taps 5 and 6 interleave about the centre line. Every tap's centroid then lies on the array's centre (taps 5 and 6 half a column either side of it), and no tap's drain net crosses the array. `make layout` prints each tap's centroid offset. Each driver sits under its own units, the two R-2R trim ladders and their twelve bit cells sit beside tap 5, and 96 stacked pairs of 30 µm MIM capacitors (0.35 nF at tt) cover the array in six rows.
+
+Each unit reaches its output through its own via stack into a strap of metal 3 and 4 over the active row, 13.1 µm tall for `outp` and 14.0 µm for `outn`. The outputs leave at the top edge, where the centre MIM column is left out, `outn` on metal 3 and 4 and `outp` on metal 5. Vref+ runs on metal 4 and 5 over the whole driver band, and Vref- on one metal 3 sheet from the nfet sources up to the output straps, which the pfet sources pass through on islands. Both reference pins are at the centre of the bottom edge.
 
 ![Drawn core](core_layout.png)
 
 The picture is drawn by `tools/plot_layout.py` from the GDS that `make layout` writes.
 
+### Wiring resistance
+
+The converter's current flows in `outp`, `outn`, Vref+ and Vref-, and a capacitance-only extraction ties every terminal of a net to one node. `make extracted` therefore takes Magic's resistance extraction of the core (signoff's `parasitics = "rc"`), merges each transistor's fingers, keeps the capacitance of every net, and reduces the resistor networks of those four nets onto their device terminals exactly at DC (`tools/wires.py reduce`). Every bench that holds the drawn core, in both configurations, simulates that netlist. `tools/wires.py figures` reads the figures below from it, so they come from the drawn path.
+
+| Figure | Value | Limit |
+|---|---|---|
+| `outp` in series with its 50 ohm, equal unit currents (`core.output_outp_ohm`) | FIG_OUTP ohm | ≤ 1 ohm |
+| `outn` in series with its 50 ohm, equal unit currents (`core.output_outn_ohm`) | FIG_OUTN ohm | ≤ 1 ohm |
+| Vref+ shared by the tap drivers (`core.rail_vrefp_mohm`) | FIG_RAILP mohm | ≤ 30 mohm, open |
+| Vref- shared by the tap drivers (`core.rail_vrefn_mohm`) | FIG_RAILN mohm | ≤ 30 mohm, open |
+
+A rail's shared resistance is the mean transfer resistance between the tap drivers' sources with the pin held at its potential, which is the part of the rail that one driver's current puts on the others. Both rails miss the plan's 30 mohm after three attempts (`doc/notes/core-reference-rails.md`), and the two rows stand in `signoff/pending`. The rails are in every simulated netlist, and the model adds them to its 1 ohm feeds, so `levels`, `core_levels`, `whole` and `model.im3_dbc` are the figures of the rails as drawn.
+
+The reduced netlist was checked once against the full resistance extraction, which signoff simulates with `-D core_netlist=` (`make rc-check`), at tt and ff_cold. The agreement required is 0.1 dB on the carrier and 0.02 %FS on the static-level deviation.
+
+RC_CHECK_TABLE
+
+### Electromigration
+
+The output straps carry at most 6 mA, the peak of ±0.6 V into the 100 ohm load. The kit's technology LEF for sky130_fd_sc_hd gives, at a junction temperature of 90 C, 6.8 mA/µm average and 14.9 mA/µm rms for metal 3 and 4, 10.17 and 22.34 mA/µm for metal 5, and 2.8 and 6.1 mA/µm for metal 1 and 2. The narrowest path of the whole output current is the `outp` strap on metal 3 and 4, 13.1 µm tall, which carries 0.46 mA/µm if one metal took it all, 15 times inside the average limit. The `outp` exit on metal 5 (15.6 µm) carries 0.38 mA/µm and the `outn` exit (16.5 µm of metal 3 and 4) at most 0.36 mA/µm. A unit's own rise, 0.6 µm of metal 2, carries at most 0.38 mA (1.2 V across one unit), 0.63 mA/µm against 2.8. These are hand calculations from the drawn widths.
+
+### Common centroid under a gradient
+
+`make gradient` runs `core_levels` and `pair_draw` at tt with the units' resistance raised linearly from 1 % low at the array's left end to 1 % high at its right end (`tools/gradient.py`, which takes each unit's column from the table that the layout script writes), and fits each tap's weight to the 65 levels with and without the gradient (`tools/tap_weights.py`). On the extracted core with its wiring resistance:
+
+| Figure | Without | With the gradient |
+|---|---|---|
+| largest tap weight change | | GRAD_TAP |
+| largest difference between taps k and 11-k | | GRAD_PAIR |
+| centre pair before trim (`pair_draw`) | GRAD_PD0 | GRAD_PD1 |
+| static-level deviation (`core_levels.inl_pct`) | GRAD_INL0 | GRAD_INL1 |
+
+In the first drawn core, whose taps k and 11-k were mirror images of each other, the same gradient would have moved taps 0 and 11 by about -0.98 and +0.98 % and taps 4 and 7 by about -0.57 and +0.57 % (their centroids 286 and 166.5 µm either side of the centre of a 586 µm array, a hand calculation).
+
+### Centre pair timing
+
+Tap 5's gate lines drive only its own drivers and the inputs of two small buffers (`cuasdac_gate_copy`), which carry its data to the trim bit cells, and tap 6's gate lines carry an identical pair of buffers, so the four gate lines are loaded alike. `pair_edges` drives taps 5 and 6 together through the schematic clock buffer and tap cells into the extracted core and prints tap 5's driver edge less tap 6's at mid-rail, rising and falling, on both sides. The project row `centre_pair_edges` holds the worst of the four to 5 ps.
+
+PAIR_EDGES_TABLE
+
+In the first drawn core the trim multiplexers loaded tap 5's gate lines with 198 and 195 fF of wiring against 70 and 66 fF on tap 6's, and `pair_edges` put tap 5 31 to 42 ps late at tt and 53 to 60 ps at ss_cold.
+
+### Checks
+
 | Figure | Value | Source |
 |---|---|---|
-| size | 602 × 205.2 µm (123,530 µm²) | `cuasdac_core.area_um2`, run C |
-| DRC (KLayout deck and Magic) | no error | run C |
-| LVS | match, 368 devices and 36 ports | run C |
-| wiring capacitance | 27 pF, most of it on the reference rails | `pex`, signoff's extraction |
-| Vref+ rail, pin to driver sources | 11.4 mohm | `core.rail_vrefp_mohm`, run C |
-| Vref- rail, pin to driver sources | 10.8 mohm | `core.rail_vrefn_mohm`, run C |
-| planted fault (a via row from the pfet sources to Vref+ left out) | caught by LVS | run C |
+| size | CORE_SIZE | `cuasdac_core.area_um2`, run F |
+| DRC (KLayout deck and Magic) | no error | run F |
+| LVS | match | run F |
+| antenna rules | not run | signoff does not check them |
+| planted fault (a via row from the pfet sources to Vref+ left out) | caught by LVS | run F |
 
-The extraction keeps capacitance only, so the rails' resistance, computed from the drawn metal by `tools/rails.py`, is put back beside the core in `cells/cuasdac.spice` and in the benches that use the core alone. The benches simulate signoff's extraction with the fingers of each transistor merged into one device (`make extracted`, `tools/merge_fingers.py`), which signoff checks against the schematic before each run. In one-off runs of the `core` bench at tt on the extracted core, that took its analysis time from 395 to 213 s with the same carrier.
+signoff does not run antenna rules on an analog block, so no antenna check has been made on the core. The long output straps and gate lines end on diffusion at the drivers, but that has not been checked.
 
 ## Runs outside CI
 
