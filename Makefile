@@ -119,8 +119,8 @@ crossed: rtl extracted
 
 # Output noise of the array and drivers, one corner at a time
 # The schematic core is used, so no layout build is needed. The extraction holds the same
-# resistors and adds only capacitance. Each corner has its own folder, because every run
-# empties the one it writes.
+# units and adds under an ohm of wiring to each output, whose noise is negligible beside them.
+# Each corner has its own folder, because every run empties the one it writes.
 noise:
 	for corner in tt ss_cold ss_hot ff_cold; do \
 	    $(SIGNOFF) sim signoff/cuasdac.toml noise --schematic --corner $$corner \

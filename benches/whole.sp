@@ -49,7 +49,7 @@ cfail cal_fail 0 5f
 
 .save v(outp) v(outn) v(rst_n) v(cal_done) v(cal_fail) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 + v(trim5) v(xdut.sce) v(xdut.xdatapath.q5) v(xdut.xdatapath.q6) v(xdut.xdatapath.g5a)
-+ v(xdut.xcomparator.clock) v(xdut.xdatapath.rp) v(xdut.xdatapath.rn) v(vdd) v(vrp_src) v(vrn_src)
++ v(xdut.xcomparator.clock) v(vrefp) v(vrefn) v(vdd) v(vrp_src) v(vrn_src)
 + i(vvdd) i(vvrp) i(vvrn)
 * Allow 200 ps steps between edges, which saves a sixth of the time points and moved the
 * carrier by 0.03 % at tt.
@@ -143,7 +143,7 @@ if late gt 0
 end
 
 wrdata whole.dat v(outp) v(outn)
-wrdata reference.dat v(xdut.xdatapath.rp) v(xdut.xdatapath.rn)
+wrdata reference.dat v(vrefp) v(vrefn)
 wrdata power.dat v(vdd) i(vvdd) v(vrp_src) i(vvrp) v(vrn_src) i(vvrn)
 wrdata power_vdd.dat v(vdd) i(vvdd)
 wrdata power_vrefp.dat v(vrp_src) i(vvrp)

@@ -66,8 +66,8 @@ xmtp1 other code sel vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 p
 * two buffer stages restore the edge; the bit driver then inverts like the tap drivers
 xmb1p selb sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; restores the edge after the mux
 xmb1n selb sel vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; half the pfet
-xmb2p gate selb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives the bit driver gate
-xmb2n gate selb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half the pfet
+xmb2p gate selb vdd vdd sky130_fd_pr__pfet_01v8 w=4.6 l=0.15 ad=1.33 as=1.33 pd=9.78 ps=9.78 ; the widest single finger of the cell, so the ladder settles well inside a symbol
+xmb2n gate selb vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.78 as=0.78 pd=6.98 ps=6.98 ; likewise
 * bit driver into a 6.4 kohm leg, pfet and nfet each about 2 % of the leg
 xmdp drv gate rp rp sky130_fd_pr__pfet_01v8 w=14 l=0.15 m=4 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; 56 um, about 2 % of the 6.4 kohm leg like the nfet, which keeps the middle trim step positive at every corner
 xmdn drv gate rn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 6 um, about 2 % of the leg
@@ -77,10 +77,10 @@ xmdn drv gate rn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58
 * Its small input is the only load that the trim puts on tap 5's gate line. Tap 6's gate
 * lines carry one as a dummy, so that the centre pair's gate lines are loaded alike.
 .subckt cuasdac_gate_copy in out vdd vss
-xm1p mid in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 3 fF on the gate line
-xm1n mid in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; half the pfet
-xm2p out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives twelve multiplexer inputs and their line
-xm2n out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half the pfet
+xm1p mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 5 fF on the gate line
+xm1n mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half the pfet
+xm2p out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4.6 l=0.15 ad=1.33 as=1.33 pd=9.78 ps=9.78 ; the widest single finger that the cell's column holds, for 170 fF of line
+xm2n out mid vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.78 as=0.78 pd=6.98 ps=6.98 ; likewise, the bit cells follow tap 5 about 1 ns late with 2 um
 .ends cuasdac_gate_copy
 
 * R-2R trim ladder of unit resistors for one output side

@@ -82,8 +82,8 @@ The interleaved searches of DR19 change the calibration sequence of the plan. Th
    * - DR14
      - medium
      - With no decoupling, the core's reference dips by 40 to 54 mV after each falling edge.
-     - 102 stacked pairs of 30 µm MIM capacitors over the array and drivers, 0.37 nF between the core's rails.
-     - ``whole`` prints ``reference_dip_normal_mv`` and ``reference_dip_mixing_mv``. At tt on the schematic core, 54.7 and 61.3 mV without the capacitors and 4.95 and 4.15 mV with them (one-off ``signoff sim`` runs); 7.7 and 6.6 mV on the extracted core in run C. The model takes the charge per edge from the tap 6 run at each corner (63 fC a unit toggle at tt); with it set to zero the model's IM3 at tt moves by 0.006 dB (``make model-cases``), so its share of IM3 is negligible.
+     - Stacked pairs of 30 µm MIM capacitors over the array, 0.37 nF between the core's rails in the first drawn core and 0.35 nF (96 pairs) since the rails took the row over the drivers.
+     - ``whole`` prints ``reference_dip_normal_mv`` and ``reference_dip_mixing_mv``. At tt on the schematic core, 54.7 and 61.3 mV without the capacitors and 4.95 and 4.15 mV with them (one-off ``signoff sim`` runs); 7.7 and 6.6 mV on the extracted core in run C, RUN_F_DIP in run F. The model takes the charge per edge from the tap 6 run at each corner (63 fC a unit toggle at tt); with it set to zero the model's IM3 at tt moves by 0.006 dB (``make model-cases``), so its share of IM3 is negligible.
    * - DR15
      - high
      - The measurement tests missed 22 of 66 deliberate edits: the ratio command untested in either order, no window moved by a step, non-finite arguments printing a figure.
@@ -129,7 +129,7 @@ The interleaved searches of DR19 change the calibration sequence of the plan. Th
      - medium
      - The array was mirror-symmetric, so a gradient moved taps k and 11-k in opposite directions.
      - Side a of every outer tap on the left and side b at the mirrored column, taps 5 and 6 interleaved. Every tap's centroid is on the centre, taps 5 and 6 within half a column.
-     - ``make layout`` prints each tap's centroid offset. ``make gradient`` (±1 % across the array) moves every tap weight by at most GRAD_TAP and each pair k, 11-k apart by at most GRAD_PAIR (datasheet).
+     - ``make layout`` prints each tap's centroid offset. ``make gradient`` (±1 % across the array) moves every tap weight by at most 0.028 % and the taps of each pair k, 11-k apart by at most 0.044 % (commit 1f314f7, datasheet).
    * - DR24 to DR28
      - high to medium
      - The model's agreement sees only the carrier, the SNDR miss is set by the taps' rise-fall skew, and the parameter file and the measurement commands have gaps in their tests.

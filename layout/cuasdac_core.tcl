@@ -549,7 +549,7 @@ puts "cuasdac_core: trim bits"
 
 # Logic columns, each x, nfet width, pfet width, gate, nfet drain and source, pfet drain and source
 set logic {
-    3.75 2.0 4.0 selb gate vss gate vdd
+    3.75 2.7 4.6 selb gate vss gate vdd
     4.85 0.5 1.0 sel selb vss selb vdd
     5.95 0.42 0.84 code codeb vss codeb vdd
     7.05 0.42 0.84 codeb other sel same sel
@@ -557,7 +557,7 @@ set logic {
 }
 set nline [dict create codeb 12.75 same 13.31 sel 13.87 other 14.43 selb 14.99 gate 15.55]
 set pline [dict create gate 26.75 selb 27.31 sel 27.87 same 28.43 other 28.99 codeb 29.55]
-set gline [dict create code 19.5 codeb 20.06 sel 20.62 selb 21.18]
+set gline [dict create selb 19.5 sel 20.06 codeb 20.62 code 21.18]
 # Static verticals lie between the switching ones
 set vertical [dict create sel 9.3 code 9.8 selb 10.3 codeb 10.8 same 11.3 vdd 11.8 other 12.3]
 
@@ -685,15 +685,16 @@ set mirror 0
 
 # Copies of tap 5's gate lines for the trim, and the same load on tap 6's gate lines as
 # the mirror image, between the halves of the centre drivers
+# The output stages' gate lines lie lowest, within their short gate strips
 set copycolumns {
-    3.75 2.0 4.0 mida outa vss outa vdd
-    4.85 0.5 1.0 ina mida vss mida vdd
-    5.95 0.5 1.0 inb midb vss midb vdd
-    7.05 2.0 4.0 midb outb vss outb vdd
+    3.75 2.7 4.6 mida outa vss outa vdd
+    4.85 1.0 2.0 ina mida vss mida vdd
+    5.95 1.0 2.0 inb midb vss midb vdd
+    7.05 2.7 4.6 midb outb vss outb vdd
 }
 set copyn [dict create outa 12.75 mida 13.31 midb 13.87 outb 14.43]
 set copyp [dict create outa 26.75 mida 27.31 midb 27.87 outb 28.43]
-set copyg [dict create ina 19.5 mida 20.06 inb 20.62 midb 21.18]
+set copyg [dict create mida 19.5 midb 20.06 ina 20.62 inb 21.18]
 set copyv [dict create ina 8.3 mida 8.8 outa 9.3 vdd 9.8 outb 10.3 midb 10.8 inb 11.3]
 foreach mirror {0 1} tap {5 6} {
     set origin 289.4

@@ -98,7 +98,7 @@ vvp -n sim +model_params=model.params
 
 The parameter file holds one `name value` line a parameter. `tools/model_params.py fit` writes it from the block runs of one corner or mismatch sample, and `tests/cases/model_nominal.params` holds hand values at tt for a quick start. `tests/test_model.py` drives the model with those values through reset, calibration and both modes: it checks the impulse response against the static formula tap by tap, the trim code against a tap 5 made 1 % heavy or light, the cancellation of a ±2 mV comparator offset, `cal_fail` for an offset beyond the trim range, the half-period flip of mixing mode, and the size and sign of both edge terms.
 
-At every falling clock edge, and in mixing mode at every rising edge too, the model solves four nodes: `outp`, `outn` and the core's Vref+ and Vref- nodes. Each tap has two legs. A leg at Vref+ joins its output to the Vref+ node through `g_high` (its units in series with the driver's pfet), and a leg at Vref- joins it to the Vref- node through `g_low`. Each trim ladder is a Thevenin source of conductance `g_trim` whose voltage divides the two reference nodes by the share of its bits at Vref+, code/64 or (63 - code)/64 with tap 5's bit. The reference nodes reach their sources through `r_feed_p` and `r_feed_n`, the 1 ohm feeds plus the rail estimate, and the outputs are joined by the 100 ohm load. Every tap that toggles on an edge draws `q_edge_p` and `q_edge_n` a unit from the reference nodes, spread over the time until the next edge, and moves the output's area by -sign × units × (one unit's step) × `t_skew`/2. The outputs change `t_edge` after the clock edge. The edge terms assume the 2.5 ns period of a 400 MHz clock.
+At every falling clock edge, and in mixing mode at every rising edge too, the model solves four nodes: `outp`, `outn` and the core's Vref+ and Vref- nodes. Each tap has two legs. A leg at Vref+ joins its output to the Vref+ node through `g_high` (its units in series with the driver's pfet), and a leg at Vref- joins it to the Vref- node through `g_low`. Each trim ladder is a Thevenin source of conductance `g_trim` whose voltage divides the two reference nodes by the share of its bits at Vref+, code/64 or (63 - code)/64 with tap 5's bit. The reference nodes reach their sources through `r_feed_p` and `r_feed_n`, the 1 ohm feeds plus the drawn rails, and the outputs are joined by the 100 ohm load. Every tap that toggles on an edge draws `q_edge_p` and `q_edge_n` a unit from the reference nodes, spread over the time until the next edge, and moves the output's area by -sign × units × (one unit's step) × `t_skew`/2. The outputs change `t_edge` after the clock edge. The edge terms assume the 2.5 ns period of a 400 MHz clock.
 
 | Parameter | Meaning | Block run (deck) |
 |---|---|---|
@@ -106,7 +106,7 @@ At every falling clock edge, and in mixing mode at every rising edge too, the mo
 | `g_trim` | trim ladder, one side | the same, from the change of tap 5's step between codes 0 and 63 |
 | `t_edge`, `t_skew` | clock edge to the differential step, and a turn to 1 less a turn to 0 | `benches/model_edges.sp`: clock buffer, tap 6 and the extracted core, areas of both steps against their final levels |
 | `q_edge_p`, `q_edge_n` | charge drawn from each reference a unit toggle | the same, source currents through the 1 ohm feeds |
-| `r_feed_p`, `r_feed_n` | 1 ohm plus the rail estimate | `rrailp` and `rrailn` of `cells/cuasdac.spice` |
+| `r_feed_p`, `r_feed_n` | 1 ohm plus the rail's shared resistance | `tools/wires.py figures` on the core's reduced netlist (`core.rail_vrefp_mohm`, `core.rail_vrefn_mohm`) |
 | `comp_offset`, `comp_noise` | comparator offset and input noise, drawn each decision from a seeded normal source | `benches/comp_offset.sp` (bisection) and `benches/comp_noise.sp` (`.noise` estimate) |
 
 The `model` bench (`benches/model.sh`) makes these block runs at each corner and mismatch sample, writes the parameters, and runs `tb/model_record_tb.sv`. That testbench releases reset, lets the model calibrate with the controller, and then plays 65563 symbols of a stream from `model/bpsdm.py`, written at build time by `tools/streams.py` (`make streams`): two -10 dBFS tones at 99.652 and 100.348 MHz, then one -4 dBFS tone at 100.507 MHz. After 16 flush symbols and 11 more that fill the delay line, it records 65536 outputs, one a symbol. The tone sits 0.5 MHz off 100 MHz, because the third harmonic of a tone at exactly fs/4 aliases onto the tone itself. `tools/measure.py model` then prints:
@@ -221,16 +221,23 @@ The converter's current flows in `outp`, `outn`, Vref+ and Vref-, and a capacita
 
 | Figure | Value | Limit |
 |---|---|---|
-| `outp` in series with its 50 ohm, equal unit currents (`core.output_outp_ohm`) | FIG_OUTP ohm | ≤ 1 ohm |
-| `outn` in series with its 50 ohm, equal unit currents (`core.output_outn_ohm`) | FIG_OUTN ohm | ≤ 1 ohm |
-| Vref+ shared by the tap drivers (`core.rail_vrefp_mohm`) | FIG_RAILP mohm | ≤ 30 mohm, open |
-| Vref- shared by the tap drivers (`core.rail_vrefn_mohm`) | FIG_RAILN mohm | ≤ 30 mohm, open |
+| `outp` in series with its 50 ohm, equal unit currents (`core.output_outp_ohm`) | 0.646 ohm | ≤ 1 ohm |
+| `outn` in series with its 50 ohm, equal unit currents (`core.output_outn_ohm`) | 0.612 ohm | ≤ 1 ohm |
+| Vref+ shared by the tap drivers (`core.rail_vrefp_mohm`) | 68.3 mohm | ≤ 30 mohm, open |
+| Vref- shared by the tap drivers (`core.rail_vrefn_mohm`) | 37.5 mohm | ≤ 30 mohm, open |
 
 A rail's shared resistance is the mean transfer resistance between the tap drivers' sources with the pin held at its potential, which is the part of the rail that one driver's current puts on the others. Both rails miss the plan's 30 mohm after three attempts (`doc/notes/core-reference-rails.md`), and the two rows stand in `signoff/pending`. The rails are in every simulated netlist, and the model adds them to its 1 ohm feeds, so `levels`, `core_levels`, `whole` and `model.im3_dbc` are the figures of the rails as drawn.
 
 The reduced netlist was checked once against the full resistance extraction, which signoff simulates with `-D core_netlist=` (`make rc-check`), at tt and ff_cold. The agreement required is 0.1 dB on the carrier and 0.02 %FS on the static-level deviation.
 
-RC_CHECK_TABLE
+| Figure | Corner | Reduced netlist | Full resistance extraction | Difference |
+|---|---|---|---|---|
+| `core.carrier_mv` | tt | 228.06 mV | 226.99 mV | 0.041 dB |
+| `core.carrier_mv` | ff_cold | 247.74 mV | 246.53 mV | 0.043 dB |
+| `core_levels.inl_pct` | tt | 0.1694 %FS | 0.1770 %FS | 0.0076 %FS |
+| `core_levels.inl_pct` | ff_cold | 0.2332 %FS | 0.2401 %FS | 0.0070 %FS |
+
+Both agree within what was required. The reduced netlist leaves out the resistance of every other net (the drain tracks, gate lines and trim wiring), which the full extraction keeps, and that takes about 0.5 % from the full extraction's carrier. The reduced figures are from `signoff run signoff/cuasdac_core.toml` on commit 1f314f7 and the full ones from `make rc-check` (the `core` runs on commit 9478159 and the `core_levels` runs, with KLU, on commit 1f314f7); the core's geometry is the same in all three. On the full extraction `core` took 1753 s of analysis at tt and 2167 s at ff_cold, and `core_levels` 487 and 992 s, against 259, 303, 26 and 51 s on the reduced netlist, four runs sharing the machine each time. On the capacitance-only netlist, which leaves out all wiring resistance, `core_levels` gives 0.2462 %FS at ff_cold, and its deviation curve differs from the reduced netlist's by at most 0.086 %FS, so the straps bend the static levels far less than the 0.2 %FS that the plan allows them.
 
 ### Electromigration
 
@@ -242,10 +249,12 @@ The output straps carry at most 6 mA, the peak of ±0.6 V into the 100 ohm load.
 
 | Figure | Without | With the gradient |
 |---|---|---|
-| largest tap weight change | | GRAD_TAP |
-| largest difference between taps k and 11-k | | GRAD_PAIR |
-| centre pair before trim (`pair_draw`) | GRAD_PD0 | GRAD_PD1 |
-| static-level deviation (`core_levels.inl_pct`) | GRAD_INL0 | GRAD_INL1 |
+| largest change of a tap weight | | 0.028 % (tap 0) |
+| largest difference between the changes of taps k and 11-k | | 0.044 % (taps 0 and 11) |
+| centre pair before trim (`pair_draw.pre_trim_mismatch_pct`) | 0.0086 % | 0.0139 % |
+| static-level deviation (`core_levels.inl_pct`) | 0.1694 %FS | 0.1701 %FS |
+
+The figures are from `make gradient` on commit 1f314f7. Each pair moves alike to within 0.05 % of its weight, which is close to what the operating points resolve for the one-unit taps (a first run on the dense netlist of commit 9478159 gave 0.015 % and 0.014 % for the first two rows).
 
 In the first drawn core, whose taps k and 11-k were mirror images of each other, the same gradient would have moved taps 0 and 11 by about -0.98 and +0.98 % and taps 4 and 7 by about -0.57 and +0.57 % (their centroids 286 and 166.5 µm either side of the centre of a 586 µm array, a hand calculation).
 
