@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the specification, the locked limits and the plan. They worked concrete cases by hand (network solves, a behavioural modulator, the kit's matching data) and ran no circuit simulation. A second review of the plan added DR11, a review of the first landing (its netlists, benches, controller, measurement code and the waveforms of a CI run) added DR12 to DR20, and a review of the drawn core, the model and the flow added DR21 to DR35. Each finding below names the test or run that covers it in this project, or says what it waits for. Runs C to F are CI runs on 2026-12-20, listed with their commits in the README.
+The plan was reviewed before design by reviewers who had only the specification, the locked limits and the plan. They worked concrete cases by hand (network solves, a behavioural modulator, the kit's matching data) and ran no circuit simulation. A second review of the plan added DR11, a review of the first landing (its netlists, benches, controller, measurement code and the waveforms of a CI run) added DR12 to DR20, and a review of the drawn core, the model and the flow added DR21 to DR35. Each finding below names the test or run that covers it in this project, or says what it waits for. Runs C to G are CI runs on 2026-12-20 and 21, listed with their commits in the README.
 
 The interleaved searches of DR19 change the calibration sequence of the plan. That change has not had a review of its own by reviewers outside the design yet.
 
@@ -23,7 +23,7 @@ The interleaved searches of DR19 change the calibration sequence of the plan. Th
      - high
      - At ff_cold Ru is 17 % low, so the 1 ohm references give 0.24 % FS of static-level deviation alone. Gaps in reachable D, 0.1 ohm rails and a trim at an end code push it past 0.3 %.
      - Coefficients that reach every D from 0 to K. The rails' resistance is in the simulated netlist of the drawn core (DR21, DR22). ``levels`` holds the trim at code 32.
-     - ``levels`` and ``core_levels`` at all four corners in run F, on the extracted core with its wiring resistance.
+     - ``levels`` and ``core_levels`` at all four corners in run G, on the extracted core with its wiring resistance.
    * - DR3
      - high
      - A trim ladder joined to tap 5's driver node moves the weight by only ±0.1 %, so the search runs to a rail.
@@ -83,7 +83,7 @@ The interleaved searches of DR19 change the calibration sequence of the plan. Th
      - medium
      - With no decoupling, the core's reference dips by 40 to 54 mV after each falling edge.
      - Stacked pairs of 30 µm MIM capacitors over the array, 0.37 nF between the core's rails in the first drawn core and 0.35 nF (96 pairs) since the rails took the row over the drivers.
-     - ``whole`` prints ``reference_dip_normal_mv`` and ``reference_dip_mixing_mv``. At tt on the schematic core, 54.7 and 61.3 mV without the capacitors and 4.95 and 4.15 mV with them (one-off ``signoff sim`` runs); 7.7 and 6.6 mV on the extracted core in run C, RUN_F_DIP in run F. The model takes the charge per edge from the tap 6 run at each corner (63 fC a unit toggle at tt); with it set to zero the model's IM3 at tt moves by 0.006 dB (``make model-cases``), so its share of IM3 is negligible.
+     - ``whole`` prints ``reference_dip_normal_mv`` and ``reference_dip_mixing_mv``. At tt on the schematic core, 54.7 and 61.3 mV without the capacitors and 4.95 and 4.15 mV with them (one-off ``signoff sim`` runs); 7.7 and 6.6 mV on the extracted core in run C, 7.3 and 6.8 mV at the core's pins in run G. The model takes the charge per edge from the tap 6 run at each corner (63 fC a unit toggle at tt); with it set to zero the model's IM3 at tt moves by 0.006 dB (``make model-cases``), so its share of IM3 is negligible.
    * - DR15
      - high
      - The measurement tests missed 22 of 66 deliberate edits: the ratio command untested in either order, no window moved by a step, non-finite arguments printing a figure.
@@ -119,12 +119,12 @@ The interleaved searches of DR19 change the calibration sequence of the plan. Th
      - high
      - The capacitance-only extraction hid 22.6 and 24.1 ohm of output wiring (0.4 µm metal 2 exits, lanes fed at one point), which took ``core`` to 186.2 mV at tt, and the lanes bent the static levels.
      - Output straps of metal 3 and 4 over the active row, every unit on its own via stack, exits 15.6 and 16.5 µm wide (``doc/notes/core-output-exits.md``). Every bench that holds the drawn core simulates Magic's resistance extraction with the four current-carrying nets reduced exactly at DC (``tools/wires.py``).
-     - Project rows ``output_outp`` and ``output_outn`` (1 ohm) in ``signoff/cuasdac_core.toml``, run F. ``core`` and ``core_levels`` on the reduced netlist against the full resistance extraction at tt and ff_cold (``make rc-check``, datasheet). ``core_levels`` at ff_cold moves by at most 0.086 %FS between the capacitance-only and the wired netlist.
+     - Project rows ``output_outp`` and ``output_outn`` (1 ohm) in ``signoff/cuasdac_core.toml``, run G. ``core`` and ``core_levels`` on the reduced netlist against the full resistance extraction at tt and ff_cold (``make rc-check``, datasheet). ``core_levels`` at ff_cold moves by at most 0.086 %FS between the capacitance-only and the wired netlist.
    * - DR22
      - medium
      - ``tools/rails.py`` ignored a rail's length, so its rows could not fail, and the Vref+ crossings between MIM columns were narrow.
      - ``tools/rails.py`` retired. The rail figure is the mean transfer resistance between the tap drivers' sources on the reduced netlist. The lowest MIM row gave way to straps of metal 4 and 5 over the drivers.
-     - ``tests/test_wires.py``: strips of 10, 100 and 1000 µm, a moved pin and a narrowed crossing drawn in Magic and extracted. Project rows ``rail_vrefp`` and ``rail_vrefn`` (30 mohm) miss at 68.3 and 37.5 mohm after three attempts and stand in ``signoff/pending`` (``doc/notes/core-reference-rails.md``). ``levels``, ``whole`` and ``model.im3_dbc`` carry the drawn rails (run F).
+     - ``tests/test_wires.py``: strips of 10, 100 and 1000 µm, a moved pin and a narrowed crossing drawn in Magic and extracted. Project rows ``rail_vrefp`` and ``rail_vrefn`` (30 mohm) miss at 68.3 and 37.5 mohm after three attempts and stand in ``signoff/pending`` (``doc/notes/core-reference-rails.md``). ``levels``, ``whole`` and ``model.im3_dbc`` carry the drawn rails (run G).
    * - DR23
      - medium
      - The array was mirror-symmetric, so a gradient moved taps k and 11-k in opposite directions.
@@ -139,7 +139,7 @@ The interleaved searches of DR19 change the calibration sequence of the plan. Th
      - medium
      - Tap 5's gate lines carried about three times tap 6's wiring, because they fed the trim multiplexers, so tap 5 switched 31 to 60 ps late.
      - The trim takes tap 5's data from its own buffers (``cuasdac_gate_copy``), and tap 6's gate lines carry identical buffers, in the schematic and the layout (``doc/notes/core-gate-line-copies.md``).
-     - ``pair_edges`` at every corner, held to 5 ps by the project row ``centre_pair_edges`` (run F).
+     - ``pair_edges`` at every corner, held to 5 ps by the project row ``centre_pair_edges`` (run G).
    * - DR30 to DR33
      - medium to low
      - The crossing from ``clk_cal`` into ``clkp`` is untimed, ``sample`` may fall late, the flow gates only routing and slack, and ``comp_decide`` does not use the controller's timing.

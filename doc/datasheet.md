@@ -2,7 +2,7 @@
 
 cuasdac converts a one-bit bandpass sigma-delta stream at 400 MS/s into a differential carrier at 100 MHz, or at 300 MHz in mixing mode, into a 100 ohm load. A 12-tap semi-digital FIR filter is built from voltage-mode tap cells. Each tap retimes its bit, optionally mixes it with the clock, and switches a CMOS driver between Vref+ and Vref-. The driver feeds |h| res_high_po units of 3.2 kohm to `outp` or `outn`, and negative taps swap the two sides, so each output sees 64 units in parallel (50 ohm) at every code. After reset the macro measures the weight of tap 5 against tap 6 with its own comparator and sets a 6-bit trim on tap 5. A real-number SystemVerilog model of the macro, with the controller's own RTL inside, serves as its view in a chip-level simulation and carries the records that are too long for transistors.
 
-Unless a figure says otherwise, it comes from the CI run of this design on 2026-12-20 (`.ci/run` on a fresh clone of commit c1ea51c, run D), with the core drawn and extracted and every other block as a schematic (transistors with junction areas and estimated wire loads). No circuit changed between the previous CI run (run C) and run D, and every transistor figure of run D equals run C's to the digits printed. The last CI run (run E, commit bc91d17) changed only scripts and documents, and every figure of its report equals run D's, so the tables name run D and only the cost table is from run E. The model's figures come from the model, with its parameters taken from block runs of the extracted core and the schematic taps at the same corner. Figures from runs outside CI name their make target or deck.
+Unless a figure says otherwise, it comes from the CI run of this design on 2026-12-21 (`.ci/run` on a fresh clone of commit 41d2fdd, run G), with the core drawn and extracted and every other block as a schematic (transistors with junction areas and estimated wire loads). Every bench that holds the drawn core simulates its capacitance and the resistance of `outp`, `outn`, Vref+ and Vref- from Magic's resistance extraction. The model's figures come from the model, with its parameters taken from block runs of the extracted core and the schematic taps at the same corner. Figures from runs outside CI name their make target, deck or commit.
 
 ## Pins
 
@@ -52,40 +52,43 @@ The trim is an R-2R ladder of unit resistors on each side. It joins the output t
 
 ## Performance
 
-Run D, with the core extracted. The carrier rows need the extracted core, and here every bench that contains the core simulates its extraction. Every row at every corner is met. `signoff run` ends in SIGNOFF PASS for both configurations, and the two stretch rows that are missed (`sndr` at ss_cold and `stopband` everywhere) are printed and listed in `signoff/pending`.
+Run G, with the core extracted. Every binding row is met at every corner. `signoff/cuasdac.toml` ends in SIGNOFF PASS. The two stretch rows are missed (`sndr` at ss_cold and `stopband` everywhere), printed and listed in `signoff/pending`, and so are the drawn core's two rail rows, so `signoff/cuasdac_core.toml` ends in SIGNOFF OPEN.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| 100 MHz carrier after calibration, `whole.carrier_mv` | ≥ 200 mV | 230.8 mV | 219.9 mV | 213.3 mV | 251.4 mV |
-| mixing tone less carrier, `whole.mixing_delta_db` | ±4 dB | -2.11 dB | -2.21 dB | -2.16 dB | -2.09 dB |
-| power in mixing mode, `whole.power_mw` | ≤ 45 mW at tt | 29.9 mW | 24.8 mW | 25.6 mW | 35.0 mW |
-| of which from vdd, `whole.power_vdd_mw` | | 13.4 mW | 10.3 mW | 11.0 mW | 16.2 mW |
-| of which from Vref+, `whole.power_vrefp_mw` | | 16.5 mW | 14.5 mW | 14.6 mW | 18.8 mW |
+| 100 MHz carrier after calibration, `whole.carrier_mv` | ≥ 200 mV | 227.9 mV | 217.1 mV | 210.7 mV | 248.5 mV |
+| mixing tone less carrier, `whole.mixing_delta_db` | ±4 dB | -1.99 dB | -2.04 dB | -2.01 dB | -2.00 dB |
+| power in mixing mode, `whole.power_mw` | ≤ 45 mW at tt | 29.8 mW | 24.5 mW | 25.5 mW | 34.9 mW |
+| of which from vdd, `whole.power_vdd_mw` | | 13.7 mW | 10.4 mW | 11.2 mW | 16.5 mW |
+| of which from Vref+, `whole.power_vrefp_mw` | | 16.1 mW | 14.2 mW | 14.3 mW | 18.4 mW |
 | calibration time, `whole.cal_time_ns` | ≤ 1000 ns | 620.0 ns | 620.9 ns | 620.7 ns | 619.6 ns |
 | search codes and final code (no mismatch) | | 31, 31, 31 | 31, 31, 31 | 31, 31, 31 | 31, 31, 31 |
 | `whole.cal_fail` | 0 | 0 | 0 | 0 | 0 |
-| edges with taps 5 and 6 equal under the pattern, `whole.pair_equal_edges` | 0 | 0 of 223 | 0 of 223 | 0 of 223 | 0 of 223 |
-| compared pattern at the drivers to strobe, `whole.arrival_to_strobe_ns` | ≥ 10 ns | 14.6 ns | 15.2 ns | 15.2 ns | 14.5 ns |
-| static level deviation, `levels.inl_pct` | ≤ 0.3 %FS | 0.182 %FS | 0.153 %FS | 0.143 %FS | 0.237 %FS |
-| trim step from code 31 to 32, `trim.middle_step_uv` | > 0 | 71.7 µV | 60.8 µV | 64.3 µV | 79.4 µV |
-| carrier, schematic datapath on the extracted core, `core.carrier_mv` | ≥ 200 mV | 230.4 mV | 219.7 mV | 213.2 mV | 250.5 mV |
+| edges with taps 5 and 6 equal under the pattern, `whole.pair_equal_edges` | 0 | 0 | 0 | 0 | 0 |
+| compared pattern at the drivers to strobe, `whole.arrival_to_strobe_ns` | ≥ 10 ns | 14.6 ns | 15.3 ns | 15.2 ns | 14.5 ns |
+| static level deviation, `levels.inl_pct` | ≤ 0.3 %FS | 0.169 %FS | 0.152 %FS | 0.133 %FS | 0.233 %FS |
+| trim step from code 31 to 32, `trim.middle_step_uv` | > 0 | 65.4 µV | 55.0 µV | 59.4 µV | 71.1 µV |
+| carrier, schematic datapath on the extracted core, `core.carrier_mv` | ≥ 200 mV | 228.0 mV | 217.1 mV | 210.7 mV | 247.8 mV |
+| static level deviation on the drawn core, `core_levels.inl_pct` | ≤ 0.3 %FS | 0.169 %FS | 0.150 %FS | 0.133 %FS | 0.233 %FS |
+
+The output wiring (0.65 ohm a side) and the drawn rails cost about 1 % of the carrier against the capacitance-only extraction of the same core (230.0 against 228.1 mV in `core` at tt, one-off runs on commit 1f314f7).
 
 Vref- is 0 V, so it delivers no power. The controller's own power is not in these figures, because it runs in `d_cosim`. The flow's power report of the routed controller at tt (ss, ff and tt Liberty of sky130_fd_sc_hd, inputs toggling 0.1 times a `clk_cal` period) gives 0.23 mW, an estimate that brings the total at tt to about 30.1 mW (run D). The static-level deviation at ff_cold agrees with the network solve of `tools/coefficients.py` (0.254 %FS with 0.03 ohm rails and ideal switches).
 
-The deepest dip of the core's reference below its mean (`whole.reference_dip_normal_mv` and `whole.reference_dip_mixing_mv`, Vref+ less Vref- at the core over each 64-symbol window) is 7.7 and 6.6 mV at tt, 5.1 and 4.4 mV at ss_cold, 6.6 and 5.9 mV at ss_hot and 8.8 and 7.5 mV at ff_cold. The decoupling takes out the edge dips, which reach 54.7 and 61.3 mV without it (a one-off `signoff sim` of `whole` at tt on the schematic core, with the capacitors removed) against 4.95 and 4.15 mV with it on the same schematic core. What remains follows the code through the two 1 ohm feeds, and the extracted core adds the charge that its driver wiring couples into the rails at each edge.
+The deepest dip of the core's reference below its mean (`whole.reference_dip_normal_mv` and `whole.reference_dip_mixing_mv`, Vref+ less Vref- at the core's pins over each 64-symbol window) is 7.3 and 6.8 mV at tt, 5.1 and 4.4 mV at ss_cold, 6.7 and 5.9 mV at ss_hot and 8.0 and 7.1 mV at ff_cold (run G). Run D read the same dip behind the typed rail resistors, 7.7 and 6.6 mV at tt. The decoupling takes out the edge dips, which reach 54.7 and 61.3 mV without it (a one-off `signoff sim` of `whole` at tt on the schematic core, with the capacitors removed) against 4.95 and 4.15 mV with it on the same schematic core. What remains follows the code through the two 1 ohm feeds, and the extracted core adds the charge that its driver wiring couples into the rails at each edge.
 
 ### Calibration over mismatch
 
-The six fixed-seed mismatch samples at tt (`calibrate`, run C, and run D gave the same figures). Each level is read in the last nanosecond of an output symbol as a single one passes through the delay line, once in reset (trim at 32) and once after `cal_done`.
+The six fixed-seed mismatch samples at tt (`calibrate`, run G). Each level is read in the last nanosecond of an output symbol as a single one passes through the delay line, once in reset (trim at 32) and once after `cal_done`.
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 |
 |---|---|---|---|---|---|---|
-| before trim (code 32) | 0.176 % | 0.101 % | -0.147 % | -0.136 % | 0.130 % | 0.166 % |
-| search codes A, B | 27, 30 | 38, 22 | 35, 31 | 37, 30 | 31, 28 | 28, 30 |
-| final code | 29 | 30 | 33 | 34 | 30 | 29 |
-| after calibration | -0.014 % | -0.022 % | -0.063 % | 0.008 % | 0.004 % | -0.023 % |
+| before trim (code 32) | 0.223 % | 0.081 % | 0.165 % | 0.030 % | 0.040 % | 0.068 % |
+| search codes A, B | 28, 30 | 33, 28 | 28, 31 | 25, 38 | 29, 33 | 30, 32 |
+| final code | 29 | 31 | 30 | 32 | 31 | 31 |
+| after calibration | -0.048 % | -0.054 % | -0.028 % | 0.030 % | -0.088 % | -0.068 % |
 
-`pair_mismatch_pct` is at most 0.063 %, within both the specification's 0.3 % and the project's 0.1 %, and every sample starts above 0.1 %, so a calibration that did nothing would fail the project's row in all six. No search ended at code 0 or 63. The merged drivers of the simulated core take one mismatch draw per driver, sized for one finger, as the schematic's `m` does, so the driver part of these pre-trim figures is larger than a drawn driver of many fingers would give.
+`pair_mismatch_pct` is at most 0.088 %, within both the specification's 0.3 % and the project's 0.1 %. No search ended at code 0 or 63. The residual leans negative, because the trim ladder still settles in the last nanosecond of a symbol, where the bench reads each tap, while the calibration compares held patterns (`doc/notes/core-gate-line-copies.md`). Two of the six samples start above 0.1 % in this draw (0.223 and 0.165 %), so a calibration that did nothing would still fail the project's row. The merged drivers of the simulated core take one mismatch draw per driver, sized for one finger, as the schematic's `m` does, so the driver part of these pre-trim figures is larger than a drawn driver of many fingers would give.
 
 ## Real-number model
 
@@ -123,43 +126,42 @@ The `agreement` bench (`benches/agreement.sh`) runs the `core` deck, the schemat
 
 ### Model results
 
-Run D. The rows of `model` come from the model, with parameters from block runs of the extracted core and schematic taps at each corner; the agreement's transistor carrier comes from the schematic datapath on the extracted core:
+Run G. The rows of `model` come from the model, with parameters from block runs of the extracted core and schematic taps at each corner, and the rails' shared resistance from the core's reduced netlist; the agreement's transistor carrier comes from the schematic datapath on the extracted core:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| IM3 of two -10 dBFS tones, `model.im3_dbc` | ≤ -60 dBc | -62.9 dBc | -61.6 dBc | -63.7 dBc | -61.6 dBc |
+| IM3 of two -10 dBFS tones, `model.im3_dbc` | ≤ -60 dBc | -62.7 dBc | -61.4 dBc | -63.5 dBc | -61.5 dBc |
 | the same stream through ideal taps, `model.im3_ideal_dbc` | | -74.1 dBc | -74.1 dBc | -74.1 dBc | -74.1 dBc |
-| SNDR over 98 to 102 MHz, `model.sndr_db` | ≥ 55 dB (stretch) | 60.3 dB | 54.6 dB | 59.0 dB | 60.9 dB |
-| SNDR over 96 to 104 MHz, `model.sndr_wide_db` | | 48.0 dB | 46.8 dB | 47.8 dB | 48.1 dB |
-| shaped noise from 120 to 140 MHz, `model.stopband_db` | ≥ 30 dB (stretch) | 7.10 dB | 7.11 dB | 7.11 dB | 7.10 dB |
-| trim code after the model's calibration | | 32 | 31 | 32 | 31 |
-| model less transistors, `agreement.carrier_error_db` | ±0.3 dB | -0.020 dB | -0.069 dB | -0.040 dB | -0.017 dB |
-| carrier on transistors, `agreement.carrier_mv` | | 230.4 mV | 219.7 mV | 213.2 mV | 250.5 mV |
-| carrier of the model, `agreement.carrier_model_mv` | | 229.9 mV | 217.9 mV | 212.2 mV | 250.1 mV |
+| SNDR over 98 to 102 MHz, `model.sndr_db` | ≥ 55 dB (stretch) | 60.0 dB | 54.4 dB | 58.7 dB | 60.8 dB |
+| SNDR over 96 to 104 MHz, `model.sndr_wide_db` | | 48.0 dB | 46.7 dB | 47.8 dB | 48.1 dB |
+| shaped noise from 120 to 140 MHz, `model.stopband_db` | ≥ 30 dB (stretch) | 7.09 dB | 7.10 dB | 7.10 dB | 7.09 dB |
+| trim code after the model's calibration | | 32 | 32 | 32 | 32 |
+| model less transistors, `agreement.carrier_error_db` | ±0.3 dB | -0.009 dB | -0.040 dB | -0.011 dB | -0.005 dB |
+| carrier on transistors, `agreement.carrier_mv` | | 228.1 mV | 217.1 mV | 210.7 mV | 247.8 mV |
+| carrier of the model, `agreement.carrier_model_mv` | | 227.8 mV | 216.1 mV | 210.5 mV | 247.6 mV |
 
 The six fixed-seed mismatch samples at tt, each with its own block runs:
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 |
 |---|---|---|---|---|---|---|
-| `model.im3_dbc` | -62.5 dBc | -63.8 dBc | -62.7 dBc | -63.2 dBc | -63.0 dBc | -62.7 dBc |
-| `model.sndr_db` | 58.6 dB | 62.8 dB | 59.7 dB | 61.3 dB | 60.6 dB | 59.7 dB |
-| `model.stopband_db` | 7.11 dB | 7.10 dB | 7.10 dB | 7.11 dB | 7.10 dB | 7.10 dB |
+| `model.im3_dbc` | -62.1 dBc | -63.5 dBc | -62.7 dBc | -63.1 dBc | -62.8 dBc | -62.5 dBc |
+| `model.stopband_db` | 7.09 dB | 7.09 dB | 7.09 dB | 7.09 dB | 7.10 dB | 7.09 dB |
 | comparator offset from its block run | -0.516 mV | 0.021 mV | 0.187 mV | 0.121 mV | -0.189 mV | -0.250 mV |
-| trim code | 32 | 30 | 32 | 33 | 32 | 34 |
+| `t_skew` from its block run | -16.3 ps | -2.6 ps | -10.3 ps | -7.3 ps | -10.2 ps | -12.1 ps |
 
-The worst IM3 of the mismatch set is -62.5 dBc, 2.5 dB inside the limit, and the worst over the corners is -61.6 dBc at ss_cold and ff_cold. Most of it is the reference drop of DR4: with the 1 ohm feeds left out the model gives -70.2 dBc at tt. The SNDR over 98 to 102 MHz is set by the taps' rise-fall skew (`t_skew`), which folds shaped noise into the band. The design review of the model (DR25) ran it with the skew set to zero and got 63.2 dB and -64.8 dBc at ss_cold, against 54.6 dB and -61.6 dBc with the measured -26.1 ps, and found the tone's third harmonic, which aliases to 98.48 MHz, at -77 to -80 dBc. That run was not repeated here. Twelve taps remove only about 7 dB of shaped noise between 120 and 140 MHz, so the stopband goal is not met, as the plan's review expected (DR8).
+The worst IM3 of the mismatch set is -62.1 dBc, 2.1 dB inside the limit, and the worst over the corners is -61.4 dBc at ss_cold, against -62.5 and -61.6 dBc in run D, whose model carried 11 mohm of typed rail. The model now adds the drawn rails, 68.3 and 37.5 mohm, to its 1 ohm feeds. Most of the IM3 is the reference drop of DR4: with the 1 ohm feeds left out the model gave -70.2 dBc at tt (`make model-cases`, run D's commit).
 
-Parameters taken from the block runs of run D:
+Parameters taken from the block runs of run G:
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| `t_edge`, clock edge to the differential step | 0.688 ns | 0.971 ns | 0.937 ns | 0.521 ns |
-| `t_skew`, turn to 1 less turn to 0 | -10.2 ps | -26.1 ps | -13.6 ps | -7.7 ps |
+| `t_edge`, clock edge to the differential step | 0.704 ns | 0.988 ns | 0.954 ns | 0.535 ns |
+| `t_skew`, turn to 1 less turn to 0 | -10.4 ps | -26.5 ps | -13.8 ps | -7.9 ps |
 | `q_edge_p`, charge from Vref+ a unit toggle | 63 fC | 43 fC | 59 fC | 63 fC |
 | `comp_noise`, comparator input noise (estimate) | 85 µV | 69 µV | 98 µV | 72 µV |
-| leg fit residual, base currents of the leg run against the fitted legs | 7.4 µA | 27.6 µA | 3.8 µA | 15.9 µA |
+| `r_feed_p`, `r_feed_n`, the feeds with the drawn rails | 1.068, 1.037 ohm | the same | the same | the same |
 
-The leg fit residual is the largest difference between a measured side current of the leg run (about 5.8 mA) and the one that the fitted conductances give. It is the drivers' on-resistance moving with their drain voltage, which the model's fixed conductances leave out, and it is at most 0.5 % of the side current (ss_cold).
+The leg fit residual, the largest difference between a measured side current of the leg run (about 5.8 mA) and the one that the fitted conductances give, was at most 0.5 % of the side current in run D (ss_cold) and was not collected for run G. It is the drivers' on-resistance moving with their drain voltage, which the model's fixed conductances leave out.
 
 ### Design-review cases of the model
 
@@ -219,7 +221,7 @@ The picture is drawn by `tools/plot_layout.py` from the GDS that `make layout` w
 
 The converter's current flows in `outp`, `outn`, Vref+ and Vref-, and a capacitance-only extraction ties every terminal of a net to one node. `make extracted` therefore takes Magic's resistance extraction of the core (signoff's `parasitics = "rc"`), merges each transistor's fingers, keeps the capacitance of every net, and reduces the resistor networks of those four nets onto their device terminals exactly at DC (`tools/wires.py reduce`). Every bench that holds the drawn core, in both configurations, simulates that netlist. `tools/wires.py figures` reads the figures below from it, so they come from the drawn path.
 
-| Figure | Value | Limit |
+| Figure (run G) | Value | Limit |
 |---|---|---|
 | `outp` in series with its 50 ohm, equal unit currents (`core.output_outp_ohm`) | 0.646 ohm | ≤ 1 ohm |
 | `outn` in series with its 50 ohm, equal unit currents (`core.output_outn_ohm`) | 0.612 ohm | ≤ 1 ohm |
@@ -237,7 +239,7 @@ The reduced netlist was checked once against the full resistance extraction, whi
 | `core_levels.inl_pct` | tt | 0.1694 %FS | 0.1770 %FS | 0.0076 %FS |
 | `core_levels.inl_pct` | ff_cold | 0.2332 %FS | 0.2401 %FS | 0.0070 %FS |
 
-Both agree within what was required. The reduced netlist leaves out the resistance of every other net (the drain tracks, gate lines and trim wiring), which the full extraction keeps, and that takes about 0.5 % from the full extraction's carrier. The reduced figures are from `signoff run signoff/cuasdac_core.toml` on commit 1f314f7 and the full ones from `make rc-check` (the `core` runs on commit 9478159 and the `core_levels` runs, with KLU, on commit 1f314f7); the core's geometry is the same in all three. On the full extraction `core` took 1753 s of analysis at tt and 2167 s at ff_cold, and `core_levels` 487 and 992 s, against 259, 303, 26 and 51 s on the reduced netlist, four runs sharing the machine each time. On the capacitance-only netlist, which leaves out all wiring resistance, `core_levels` gives 0.2462 %FS at ff_cold, and its deviation curve differs from the reduced netlist's by at most 0.086 %FS, so the straps bend the static levels far less than the 0.2 %FS that the plan allows them.
+Both agree within what was required. The reduced netlist leaves out the resistance of every other net (the drain tracks, gate lines and trim wiring), which the full extraction keeps, and that takes about 0.5 % from the full extraction's carrier. The reduced figures are from `signoff run signoff/cuasdac_core.toml` on commit 1f314f7 and the full ones from `make rc-check` (the `core` runs on commit 9478159 and the `core_levels` runs, with KLU, on commit 1f314f7); the core's geometry is the same in all three. The later commits changed only the gate-line copies and the bit cells' last stages, and run G's `core` and `core_levels` on the final netlist differ from the reduced figures above by at most 0.03 mV and 0.0006 %FS. On the full extraction `core` took 1753 s of analysis at tt and 2167 s at ff_cold, and `core_levels` 487 and 992 s, against 259, 303, 26 and 51 s on the reduced netlist, four runs sharing the machine each time. On the capacitance-only netlist, which leaves out all wiring resistance, `core_levels` gives 0.2462 %FS at ff_cold, and its deviation curve differs from the reduced netlist's by at most 0.086 %FS, so the straps bend the static levels far less than the 0.2 %FS that the plan allows them.
 
 ### Electromigration
 
@@ -262,7 +264,11 @@ In the first drawn core, whose taps k and 11-k were mirror images of each other,
 
 Tap 5's gate lines drive only its own drivers and the inputs of two small buffers (`cuasdac_gate_copy`), which carry its data to the trim bit cells, and tap 6's gate lines carry an identical pair of buffers, so the four gate lines are loaded alike. `pair_edges` drives taps 5 and 6 together through the schematic clock buffer and tap cells into the extracted core and prints tap 5's driver edge less tap 6's at mid-rail, rising and falling, on both sides. The project row `centre_pair_edges` holds the worst of the four to 5 ps.
 
-PAIR_EDGES_TABLE
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| worst of the four edges, `pair_edges.edge_worst_ps` | 0.47 ps | 0.90 ps | 0.72 ps | 0.35 ps |
+
+The figures are from run G.
 
 In the first drawn core the trim multiplexers loaded tap 5's gate lines with 198 and 195 fF of wiring against 70 and 66 fF on tap 6's, and `pair_edges` put tap 5 31 to 42 ps late at tt and 53 to 60 ps at ss_cold.
 
@@ -270,11 +276,11 @@ In the first drawn core the trim multiplexers loaded tap 5's gate lines with 198
 
 | Figure | Value | Source |
 |---|---|---|
-| size | CORE_SIZE | `cuasdac_core.area_um2`, run F |
-| DRC (KLayout deck and Magic) | no error | run F |
-| LVS | match | run F |
+| size | 602 × 268.2 µm (161,460 µm²) | `cuasdac_core.area_um2`, run G |
+| DRC (KLayout deck and Magic) | no error | run G |
+| LVS | match | run G |
 | antenna rules | not run | signoff does not check them |
-| planted fault (a via row from the pfet sources to Vref+ left out) | caught by LVS | run F |
+| planted fault (a via row from the pfet sources to Vref+ left out) | caught by LVS | run G |
 
 signoff does not run antenna rules on an analog block, so no antenna check has been made on the core. The long output straps and gate lines end on diffusion at the drivers, but that has not been checked.
 
@@ -349,26 +355,28 @@ In the calibration loop the compared pattern reaches tap 5's drivers 14.5 to 15.
 
 ## Simulation cost
 
-Every ngspice run uses one thread. The table gives ngspice's own analysis time from each log of run E, where up to eight runs of `signoff/cuasdac.toml` and the runs of `signoff/cuasdac_core.toml` shared the eight cores, so each is longer than the same run alone. For the command benches it is the sum over their block runs.
+Every ngspice run uses one thread. The table gives ngspice's own analysis time from each log of run G, where up to eight runs of `signoff/cuasdac.toml` and the runs of `signoff/cuasdac_core.toml` shared the eight cores, so each is longer than the same run alone. For the command benches it is the sum over their block runs.
 
 | Bench | Length | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| `whole` | reset, calibration, 16 + 64 + 64 symbols | 1464 s | 1475 s | 1290 s | 1791 s |
-| `calibrate`, six samples at tt | reset, calibration, two ones | 963, 949, 958, 889, 744 and 736 s | | | |
-| `agreement` | 16 + 64 symbols, leg and edge runs | 208 s | 192 s | 177 s | 224 s |
-| `model`, corner runs | leg, edge and comparator runs | 16 s | 11 s | 14 s | 16 s |
-| `model`, six samples at tt | the same | 12 to 18 s each, 83 s in all | | | |
-| `levels` | 65 operating points | 32 s | 36 s | 38 s | 169 s |
-| `trim` | 12 operating points | 3 s | 3 s | 3 s | 38 s |
-| `core` (`signoff/cuasdac_core.toml`) | 16 + 64 symbols | 361 s | 362 s | 363 s | 406 s |
-| fault on `static_levels` | `levels` at four corners | 17 s | 19 s | 15 s | 59 s |
-| fault on `im3` | `model` block runs, six samples at tt | 81 s in all | | | |
+| `whole` | reset, calibration, 16 + 64 + 64 symbols | 1553 s | 1615 s | 1441 s | 1928 s |
+| `calibrate`, six samples at tt | reset, calibration, two ones | 983, 1002, 995, 932, 773 and 708 s | | | |
+| `agreement` | 16 + 64 symbols, leg and edge runs | 195 s | 189 s | 164 s | 236 s |
+| `model`, corner runs | leg, edge and comparator runs | 15 s | 18 s | 19 s | 28 s |
+| `model`, six samples at tt | the same | 16 to 20 s each, 110 s in all | | | |
+| `levels` | 65 operating points | 47 s | 63 s | 48 s | 136 s |
+| `trim` | 12 operating points | 4 s | 5 s | 5 s | 69 s |
+| `core` (`signoff/cuasdac_core.toml`) | 16 + 64 symbols | 411 s | 430 s | 337 s | 503 s |
+| `core_levels` (`signoff/cuasdac_core.toml`) | 65 operating points | 34 s | 62 s | 43 s | 116 s |
+| `pair_edges` (`signoff/cuasdac_core.toml`) | 22 ns | 26 s | 25 s | 24 s | 26 s |
+| fault on `static_levels` | `levels` at four corners | 103 s in all | | | |
+| fault on `im3` | `model` block runs, six samples at tt | 113 s in all | | | |
 
-The total is 14,205 s of ngspice analysis, 237 CPU minutes, above the 200 CPU minutes that the project aims at. The model's Icarus runs add about 4 CPU minutes (two records of 65563 symbols a run, about 8 s each) and the controller's flow about 3 (183 s of user and system time in its stages). The whole CI run took 2077 s (34.6 minutes) on 8 cores, inside the 35 minutes allowed by 0.4 minutes. Run D, the same work on the same machine an hour earlier, took 44.6 minutes and 288 CPU minutes, so the wall time has no margin. On a 2-core machine the work would take about two hours, at the 120 minutes where CI stops. `whole` and `calibrate` take 79 % of the analysis time, and they cannot use device bypass, which blinds the comparator (`doc/notes/bypass-blinds-the-comparator.md`). The trials made to cut that cost are listed in `doc/notes/ci-cost.md`.
+The total is 15,540 s of ngspice analysis, 259 CPU minutes, above the 200 CPU minutes that the project aims at (237 in run E). The whole CI run took 2417 s (40.3 minutes) on 8 cores, above the 35 minutes that the project allows and the 30 that the specification aims at (34.6 minutes in run E). Three things were added since run E: Magic's resistance extraction of the core (about 2 minutes) now runs before the sign-off runs, the simulated core carries its wiring resistance (about 5 % more time in `core` against the capacitance-only netlist beside it, `doc/notes/ci-cost.md`), and the core's configuration runs three benches at four corners beside the macro's. Both figures stand in `signoff/pending`. Ways not yet tried are to run the core's configuration on two workers beside the macro's, so that the macro's ten long runs get the cores at once, and to take the resistance extraction from a configuration written at build time, which would let the core's sign-off check its capacitance against the faster capacitance-only extraction. On a 2-core machine the work would take over two hours, past the 120 minutes where CI stops. `whole` and `calibrate` take 75 % of the analysis time, and they cannot use device bypass, which blinds the comparator (`doc/notes/bypass-blinds-the-comparator.md`).
 
 ## Plots
 
-The spectrum is of `outp - outn` over the 64 normal-mode symbols after calibration in the `whole` run at tt of run C (extracted core), drawn by `tools/plot_spectrum.py`. Run D gave the same record.
+The spectrum is of `outp - outn` over the 64 normal-mode symbols after calibration in the `whole` run at tt of run C (the first drawn core, capacitance-only extraction), drawn by `tools/plot_spectrum.py`. It and the static-level plot below were not redrawn for the redrawn core of run G, whose carrier is 1 % lower.
 
 ![Spectrum of the whole macro after calibration at tt](whole_spectrum.png)
 
@@ -384,4 +392,4 @@ The two model spectra are those of the `model` run at tt of run D, drawn by `too
 
 ## Open items
 
-`signoff/pending` lists what is not met, with its figure: the two stretch rows of the model (`sndr` at ss_cold and `stopband` at every corner), and the CPU minutes of CI, above the project's aim (see Simulation cost). The wall time met its 35-minute limit in run E with no margin, so it is not listed there.
+`signoff/pending` lists what is not met, with its figure: the two stretch rows of the model (`sndr` at ss_cold and `stopband` at every corner), the drawn core's two rail rows (68.3 and 37.5 mohm against 30), the CPU minutes and the wall time of CI (259 CPU minutes and 40.3 minutes in run G), and every block, view and check not built yet: the tap cell, the comparator, the clock buffer, the divider and the delay line are schematics, and the macro has no layout and no LEF. The datasheet does not yet give the macro's operating conditions, the timing of `din` against `clk` or its start-up behaviour (DR34). The model's second agreement figure, the taps' rise and fall matching and the controller's crossing constraints (DR24 to DR33) are not built yet.
