@@ -8,4 +8,4 @@ To open that gap, the centre drivers and both banks of bit cells first moved 5.5
 
 The first copy buffers had a 1 µm input inverter and a 4 µm pfet and 2 µm nfet output stage, which drove about 170 fF of `t5a` and `t5b` line and the twelve multiplexer inputs. The trim bits then switched about 1 ns after tap 5's drivers (`t5a` 377 ps after `d5a`, bit 5 975 ps and bit 0 1110 ps after it, one-off deck on the extracted core at tt), so the ladder was still settling in the last nanosecond of the symbol, where `calibrate` reads each tap. Codes 31 and 32 read up to 0.5 mV apart there, in opposite directions for taps 5 and 6, which the held patterns of the calibration cannot see, and the CI run of commit a28d5d7 found the centre pair at 0.124, 0.126 and 0.118 % after calibration in three of six samples, against the project's 0.1 %.
 
-Fix: the copy buffer's input stage is 2 µm and 1 µm, its output stage and the bit cells' last buffer stage take the widest single finger that their logic columns hold (4.6 µm and 2.7 µm), and the output stages' gate lines are the lowest of the cell's gate lines, within their shorter gate strips. `t5a` follows `d5a` by 225 ps and bit 5 by 757 ps, and the six `calibrate` samples at tt read 0.025 to 0.091 % before the second change.
+Fix: the copy buffer's input stage is 2 µm and 1 µm, its output stage and the bit cells' last buffer stage take the widest single finger that their logic columns hold (4.6 µm and 2.7 µm), and the output stages' gate lines are the lowest of the cell's gate lines, within their shorter gate strips. `t5a` follows `d5a` by 225 ps and bit 5 by 757 ps (the same one-off deck, commit 41d2fdd), and the six `calibrate` samples at tt read 0.028 to 0.088 % after calibration in CI run G (extracted core).
