@@ -155,5 +155,10 @@ The interleaved searches of DR19 change the calibration sequence of the plan. Th
      - Skipped or unmet checks were not written down plainly.
      - The README and datasheet say which blocks are drawn, that antenna rules are not run and that the comparator's MIM plates must be split. The 30-minute aim for CI stands in ``signoff/pending``, and the README lists every run with its commit.
      - The README and the datasheet.
+   * - DR36
+     - low
+     - Mixing-mode power was quoted without its stream, though the vdd share grows with the stream's share of repeated bits.
+     - The datasheet and README name the committed stream and its share.
+     - None; documents only.
 
 Not closed: the comparator's 55 µm MIM plates exceed the kit generator's 30 µm limit and the full KLayout deck's 40 µm, and must be split when the comparator is drawn (``signoff/pending``). Closed in the review of the first landing: ``benches/clkbuf.sp`` loads ``clkn`` with 120 fF, its real fan-out, and the skew is quoted for that load; the trim ladder's monotonicity is quoted from all 64 codes (``make trim-sweep``).

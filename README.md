@@ -27,7 +27,7 @@ Every figure below comes from the CI run of this design on 2026-12-20 and 21 (`.
 | `function_tt` and `function`: carrier after calibration | ≥ 200 mV | ss_hot | 210.7 mV (227.9 mV at tt) | met |
 | `cal_time`: calibration time | ≤ 1000 ns | ss_cold | 620.9 ns | met |
 | `static_levels`: deviation from the best-fit line | ≤ 0.3 %FS | ff_cold | 0.233 %FS | met |
-| `power`: mixing mode at tt | ≤ 45 mW | tt | 29.8 mW | met |
+| `power`: mixing mode at tt, committed -4 dBFS stream with 0.22 of its successive bits repeated (datasheet) | ≤ 45 mW | tt | 29.8 mW | met |
 | `pair_mismatch`: centre pair after calibration, 6 samples | ≤ 0.3 % | sample 5 | 0.088 % | met |
 | `core_carrier`: schematic taps on the extracted core | ≥ 200 mV | ss_hot | 210.7 mV | met |
 | `logic_bench`, `logic_reset`: controller testbench in Icarus | 0 failures, 0 unknown outputs | | 0 and 0 | met |

@@ -58,8 +58,8 @@ Run G, with the core extracted. Every binding row is met at every corner. `signo
 |---|---|---|---|---|---|
 | 100 MHz carrier after calibration, `whole.carrier_mv` | ≥ 200 mV | 227.9 mV | 217.1 mV | 210.7 mV | 248.5 mV |
 | mixing tone less carrier, `whole.mixing_delta_db` | ±4 dB | -1.99 dB | -2.04 dB | -2.01 dB | -2.00 dB |
-| power in mixing mode, `whole.power_mw` | ≤ 45 mW at tt | 29.8 mW | 24.5 mW | 25.5 mW | 34.9 mW |
-| of which from vdd, `whole.power_vdd_mw` | | 13.7 mW | 10.4 mW | 11.2 mW | 16.5 mW |
+| power in mixing mode, `whole.power_mw`, committed -4 dBFS stream (0.22 of successive bits repeated) | ≤ 45 mW at tt | 29.8 mW | 24.5 mW | 25.5 mW | 34.9 mW |
+| of which from vdd, `whole.power_vdd_mw`, same stream | | 13.7 mW | 10.4 mW | 11.2 mW | 16.5 mW |
 | of which from Vref+, `whole.power_vrefp_mw` | | 16.1 mW | 14.2 mW | 14.3 mW | 18.4 mW |
 | calibration time, `whole.cal_time_ns` | ≤ 1000 ns | 620.0 ns | 620.9 ns | 620.7 ns | 619.6 ns |
 | search codes and final code (no mismatch) | | 31, 31, 31 | 31, 31, 31 | 31, 31, 31 | 31, 31, 31 |
@@ -70,6 +70,8 @@ Run G, with the core extracted. Every binding row is met at every corner. `signo
 | trim step from code 31 to 32, `trim.middle_step_uv` | > 0 | 65.4 µV | 55.0 µV | 59.4 µV | 71.1 µV |
 | carrier, schematic datapath on the extracted core, `core.carrier_mv` | ≥ 200 mV | 228.0 mV | 217.1 mV | 210.7 mV | 247.8 mV |
 | static level deviation on the drawn core, `core_levels.inl_pct` | ≤ 0.3 %FS | 0.169 %FS | 0.150 %FS | 0.133 %FS | 0.233 %FS |
+
+In mixing mode every tap switches in the middle of each symbol and also at each symbol edge where its bit repeats, so the vdd share grows with the stream's share of repeated successive bits. The power rows hold for the committed stream of `whole` (`tests/cases/tone_m4dbfs_whole.bits`); its share is the mean over the twelve taps of the bits that each holds in the 64-symbol mixing window (0.219 to 0.234 tap by tap), counted from that file.
 
 The output wiring (0.65 ohm a side) and the drawn rails cost about 1 % of the carrier against the capacitance-only extraction of the same core (230.0 against 228.1 mV in `core` at tt, one-off runs on commit 1f314f7).
 
