@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the specification, the locked limits and the plan. They worked concrete cases by hand (network solves, a behavioural modulator, the kit's matching data) and ran no circuit simulation. A second review of the plan added DR11, a review of the first landing (its netlists, benches, controller, measurement code and the waveforms of a CI run) added DR12 to DR20, and a review of the drawn core, the model and the flow added DR21 to DR35. Each finding below names the test or run that covers it in this project, or says what it waits for. Runs C to G are CI runs on 2026-12-20 and 21, listed with their commits in the README.
+The plan was reviewed before design by reviewers who had only the specification, the locked limits and the plan. They worked concrete cases by hand (network solves, a behavioural modulator, the kit's matching data) and ran no circuit simulation. A second review of the plan added DR11, a review of the first landing (its netlists, benches, controller, measurement code and the waveforms of a CI run) added DR12 to DR20, and a review of the drawn core, the model and the flow added DR21 to DR35. Each finding below names the test or run that covers it in this project, or says what it waits for. Runs C to H are CI runs on 2026-12-20 and 21, listed with their commits in the README.
 
 The interleaved searches of DR19 change the calibration sequence of the plan. That change has not had a review of its own by reviewers outside the design yet.
 
@@ -18,7 +18,7 @@ The interleaved searches of DR19 change the calibration sequence of the plan. Th
      - high
      - Transistor records of 1.44 µs and 1.8 µs cost about 18 CPU minutes each at ss_cold, so CI with four corners, six mismatch samples and faults would take 85 to 120 minutes.
      - Records shortened, and the datapath-only ``transmit`` bench folded into ``whole`` (DR16). Each bench sets ``minutes``. Circuit faults aim at ``levels`` and a model row.
-     - The datasheet's cost table: analysis time of every bench at every corner and sample in run E, with the total.
+     - The datasheet's cost table: analysis time of every bench at every corner and sample in runs H and G, with the totals.
    * - DR2
      - high
      - At ff_cold Ru is 17 % low, so the 1 ohm references give 0.24 % FS of static-level deviation alone. Gaps in reachable D, 0.1 ohm rails and a trim at an end code push it past 0.3 %.

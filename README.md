@@ -59,6 +59,7 @@ Only the resistor core (drivers, unit array, trim ladders and decoupling) is dra
 | E | bc91d17 | `.ci/run` on a fresh clone, scripts and documents changed after D |
 | F | a28d5d7 | `.ci/run` on a fresh clone, the redrawn core with its wiring resistance in every bench; failed, because `whole` still probed the rail nodes that the top level no longer has, and the centre pair after calibration read 0.118 to 0.126 % in three samples against the project's 0.1 % (`doc/notes/core-gate-line-copies.md`) |
 | G | 41d2fdd | `.ci/run` on a fresh clone after both fixes, green in 40.3 minutes |
+| H | ac9e302 | `.ci/run` on a fresh clone after documents alone changed, green in 68.0 minutes; the same figures as run G, each run 1.2 to 2.8 times run G's CPU time on the same netlists (datasheet, simulation cost) |
 
 ## Running it
 
@@ -76,7 +77,7 @@ Build everything from source (the controller, the drawn core and its extraction)
 make test
 ```
 
-`make test` took 40.3 minutes on 8 cores in run G, with 259 CPU minutes of ngspice analysis, most of it in the transistor runs of `whole` and `calibrate`. The specification aims CI at 30 minutes and the project holds it under 35 and aims at 200 CPU minutes, so that a 2-core machine finishes inside CI's 120 minutes. Run G misses both, and both stand in `signoff/pending`. While you work on one block, run one bench at one corner, for example `signoff sim signoff/cuasdac.toml levels --corner tt`. Longer runs stay outside CI and are recorded in the datasheet: `make comparator` (decision, noise, step response and offset over 30 samples), `make trim-sweep` (all 64 trim codes), `make mismatch` (200 draws of the centre pair), `make crossed` (each block's shortest bench at the crossed corners of `corners/crossed.toml`), `make noise` (output noise from `.noise` at four corners), `make model-cases` (the model's design-review cases at tt), `make rc-check` (the drawn core's `core` and `core_levels` on Magic's full resistance extraction at tt and ff_cold) and `make gradient` (static levels and the centre pair with a resistance gradient across the array).
+`make test` took 40.3 minutes on 8 cores in run G, with 259 CPU minutes of ngspice analysis, and 68.0 minutes with 428.7 CPU minutes in run H on the same netlists, where each run took more CPU time; most of it is in the transistor runs of `whole` and `calibrate`. The specification aims CI at 30 minutes and the project holds it under 35 and aims at 200 CPU minutes, so that a 2-core machine finishes inside CI's 120 minutes. Runs G and H miss both, and both stand in `signoff/pending`. While you work on one block, run one bench at one corner, for example `signoff sim signoff/cuasdac.toml levels --corner tt`. Longer runs stay outside CI and are recorded in the datasheet: `make comparator` (decision, noise, step response and offset over 30 samples), `make trim-sweep` (all 64 trim codes), `make mismatch` (200 draws of the centre pair), `make crossed` (each block's shortest bench at the crossed corners of `corners/crossed.toml`), `make noise` (output noise from `.noise` at four corners), `make model-cases` (the model's design-review cases at tt), `make rc-check` (the drawn core's `core` and `core_levels` on Magic's full resistance extraction at tt and ff_cold) and `make gradient` (static levels and the centre pair with a resistance gradient across the array).
 
 To use the model in your own simulation, compile `model/cuasdac_model.sv` with `rtl/cuasdac_cal.sv` and pass `+model_params=FILE`, a parameter file written by `tools/model_params.py` (the datasheet's section on the model lists the parameters).
 

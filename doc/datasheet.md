@@ -71,7 +71,7 @@ Run G, with the core extracted. Every binding row is met at every corner. `signo
 | carrier, schematic datapath on the extracted core, `core.carrier_mv` | ≥ 200 mV | 228.0 mV | 217.1 mV | 210.7 mV | 247.8 mV |
 | static level deviation on the drawn core, `core_levels.inl_pct` | ≤ 0.3 %FS | 0.169 %FS | 0.150 %FS | 0.133 %FS | 0.233 %FS |
 
-In mixing mode every tap switches in the middle of each symbol and also at each symbol edge where its bit repeats, so the vdd share grows with the stream's share of repeated successive bits. The power rows hold for the committed stream of `whole` (`tests/cases/tone_m4dbfs_whole.bits`); its share is the mean over the twelve taps of the bits that each holds in the 64-symbol mixing window (0.219 to 0.234 tap by tap), counted from that file.
+In mixing mode every tap switches in the middle of each symbol and also at each symbol edge where its bit repeats, so the vdd share grows with the stream's share of repeated successive bits. The power rows hold for the committed stream of `whole` (`tests/cases/tone_m4dbfs_whole.bits`); its share is the mean over the twelve taps of the bits that each holds in the 64-symbol mixing window (0.219 to 0.234 tap by tap), counted from that file by a one-off script on commit ac9e302, not from a simulation.
 
 The output wiring (0.65 ohm a side) and the drawn rails cost about 1 % of the carrier against the capacitance-only extraction of the same core (230.0 against 228.1 mV in `core` at tt, one-off runs on commit 1f314f7).
 
@@ -357,24 +357,35 @@ In the calibration loop the compared pattern reaches tap 5's drivers 14.5 to 15.
 
 ## Simulation cost
 
-Every ngspice run uses one thread. The table gives ngspice's own analysis time from each log of run G, where up to eight runs of `signoff/cuasdac.toml` and the runs of `signoff/cuasdac_core.toml` shared the eight cores, so each is longer than the same run alone. For the command benches it is the sum over their block runs.
+Every ngspice run uses one thread. The table gives ngspice's own analysis time from each log of run H (`.ci/run` on a fresh clone of commit ac9e302, which changed documents only after run G), with run G's in brackets. In both runs up to eight runs of `signoff/cuasdac.toml` and the runs of `signoff/cuasdac_core.toml` shared the eight cores, so each is longer than the same run alone. For the command benches it is the sum over their block runs.
 
 | Bench | Length | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| `whole` | reset, calibration, 16 + 64 + 64 symbols | 1553 s | 1615 s | 1441 s | 1928 s |
-| `calibrate`, six samples at tt | reset, calibration, two ones | 983, 1002, 995, 932, 773 and 708 s | | | |
-| `agreement` | 16 + 64 symbols, leg and edge runs | 195 s | 189 s | 164 s | 236 s |
-| `model`, corner runs | leg, edge and comparator runs | 15 s | 18 s | 19 s | 28 s |
-| `model`, six samples at tt | the same | 16 to 20 s each, 110 s in all | | | |
-| `levels` | 65 operating points | 47 s | 63 s | 48 s | 136 s |
-| `trim` | 12 operating points | 4 s | 5 s | 5 s | 69 s |
-| `core` (`signoff/cuasdac_core.toml`) | 16 + 64 symbols | 411 s | 430 s | 337 s | 503 s |
-| `core_levels` (`signoff/cuasdac_core.toml`) | 65 operating points | 34 s | 62 s | 43 s | 116 s |
-| `pair_edges` (`signoff/cuasdac_core.toml`) | 22 ns | 26 s | 25 s | 24 s | 26 s |
-| fault on `static_levels` | `levels` at four corners | 103 s in all | | | |
-| fault on `im3` | `model` block runs, six samples at tt | 113 s in all | | | |
+| `whole` | reset, calibration, 16 + 64 + 64 symbols | 2438 s (1553) | 2515 s (1615) | 2306 s (1441) | 3265 s (1928) |
+| `calibrate`, six samples at tt | reset, calibration, two ones | 1490, 1597, 1549, 1443, 1413 and 1367 s (983, 1002, 995, 932, 773 and 708) | | | |
+| `agreement` | 16 + 64 symbols, leg and edge runs | 388 s (195) | 355 s (189) | 334 s (164) | 518 s (236) |
+| `model`, corner runs | leg, edge, noise and comparator offset runs | 40 s (15) | 38 s (18) | 35 s (19) | 65 s (28) |
+| `model`, six samples at tt | the same | 36 to 42 s each, 233 s in all (16 to 20 s each, 110 s in all) | | | |
+| `levels` | 65 operating points | 80 s (47) | 91 s (63) | 70 s (48) | 233 s (136) |
+| `trim` | 12 operating points | 10 s (4) | 9 s (5) | 10 s (5) | 194 s (69) |
+| `core` (`signoff/cuasdac_core.toml`) | 16 + 64 symbols | 646 s (411) | 525 s (430) | 579 s (337) | 774 s (503) |
+| `core_levels` (`signoff/cuasdac_core.toml`) | 65 operating points | 58 s (34) | 106 s (62) | 78 s (43) | 194 s (116) |
+| `pair_edges` (`signoff/cuasdac_core.toml`) | 22 ns | 65 s (26) | 63 s (25) | 54 s (24) | 55 s (26) |
+| fault on `static_levels` | `levels` at four corners | 217 s in all (103) | | | |
+| fault on `im3` | `model` block runs, six samples at tt | 224 s in all (113) | | | |
 
-The total is 15,540 s of ngspice analysis, 259 CPU minutes, above the 200 CPU minutes that the project aims at (237 in run E). The whole CI run took 2417 s (40.3 minutes) on 8 cores, above the 35 minutes that the project allows and the 30 that the specification aims at (34.6 minutes in run E). Three things were added since run E: Magic's resistance extraction of the core (about 2 minutes) now runs before the sign-off runs, the simulated core carries its wiring resistance (about 5 % more time in `core` against the capacitance-only netlist beside it, `doc/notes/ci-cost.md`), and the core's configuration runs three benches at four corners beside the macro's. Both figures stand in `signoff/pending`. Ways not yet tried are to run the core's configuration on two workers beside the macro's, so that the macro's ten long runs get the cores at once, and to take the resistance extraction from a configuration written at build time, which would let the core's sign-off check its capacitance against the faster capacitance-only extraction. On a 2-core machine the work would take over two hours, past the 120 minutes where CI stops. `whole` and `calibrate` take 75 % of the analysis time, and they cannot use device bypass, which blinds the comparator (`doc/notes/bypass-blinds-the-comparator.md`).
+Run H's `model` figures include every block run in the folder (legs, edges, noise and offset); the run G figures in brackets are as recorded then.
+
+| Figure | Run H | Run G | Aim |
+|---|---|---|---|
+| wall time of `.ci/run` | 4077 s (68.0 minutes) | 2417 s (40.3 minutes) | 30 minutes, held under 35 |
+| longest single run | `whole` at ff_cold, 3265 s | `whole` at ff_cold, 1928 s | |
+| ngspice analysis, the sum over the 110 logs | 25,725 s (428.7 CPU minutes) | 15,540 s (259 CPU minutes) | 200 CPU minutes |
+| total CPU of `.ci/run` | 424.2 minutes user and 3.1 minutes system, from bash's `time` keyword | not recorded | |
+
+Run H's total CPU was read with bash's `time` keyword around `.ci/run`, which reports the same resource use of the waited child processes as `/usr/bin/time`; `/usr/bin/time` itself was not used. Runs G and H simulated the same netlists: run H changed only documents, its figures equal run G's in every row of this datasheet that was compared (`whole`, `calibrate`, `levels`, `trim`, `agreement`, `model`, `core`, `core_levels`, `pair_edges` and the flow's slack), and `calibrate` sample 1 took 21,587 time points, inside the 21,500 to 22,800 of run D. Yet every run took 1.2 to 2.8 times its run G analysis time (the ten runs of `whole` and `calibrate` 1.5 to 1.9 times), and ngspice's analysis time counts CPU seconds, so the machine of run H gave less work per CPU second than run G's; run H does not show a change in the design's cost. Both runs miss the wall time and the CPU aim, and both figures stand in `signoff/pending`.
+
+Three things were added between run E (34.6 minutes, 237 CPU minutes) and run G: Magic's resistance extraction of the core (about 2 minutes) now runs before the sign-off runs, the simulated core carries its wiring resistance (about 5 % more time in `core` against the capacitance-only netlist beside it, `doc/notes/ci-cost.md`), and the core's configuration runs three benches at four corners beside the macro's. Ways not yet tried are to run the core's configuration on two workers beside the macro's, so that the macro's ten long runs get the cores at once, and to take the resistance extraction from a configuration written at build time, which would let the core's sign-off check its capacitance against the faster capacitance-only extraction. On a 2-core machine the work would take over two hours, past the 120 minutes where CI stops. `whole` and `calibrate` take 75 % of the analysis time in both runs, and they cannot use device bypass, which blinds the comparator (`doc/notes/bypass-blinds-the-comparator.md`).
 
 ## Plots
 
@@ -394,4 +405,4 @@ The two model spectra are those of the `model` run at tt of run D, drawn by `too
 
 ## Open items
 
-`signoff/pending` lists what is not met, with its figure: the two stretch rows of the model (`sndr` at ss_cold and `stopband` at every corner), the drawn core's two rail rows (68.3 and 37.5 mohm against 30), the CPU minutes and the wall time of CI (259 CPU minutes and 40.3 minutes in run G), and every block, view and check not built yet: the tap cell, the comparator, the clock buffer, the divider and the delay line are schematics, and the macro has no layout and no LEF. The datasheet does not yet give the macro's operating conditions, the timing of `din` against `clk` or its start-up behaviour (DR34). The model's second agreement figure, the taps' rise and fall matching and the controller's crossing constraints (DR24 to DR33) are not built yet.
+`signoff/pending` lists what is not met, with its figure: the two stretch rows of the model (`sndr` at ss_cold and `stopband` at every corner), the drawn core's two rail rows (68.3 and 37.5 mohm against 30), the CPU minutes and the wall time of CI (259 CPU minutes and 40.3 minutes in run G, 428.7 and 68.0 in run H), and every block, view and check not built yet: the tap cell, the comparator, the clock buffer, the divider and the delay line are schematics, and the macro has no layout and no LEF. The datasheet does not yet give the macro's operating conditions, the timing of `din` against `clk` or its start-up behaviour (DR34). The model's second agreement figure, the taps' rise and fall matching and the controller's crossing constraints (DR24 to DR33) are not built yet.

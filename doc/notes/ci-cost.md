@@ -16,4 +16,4 @@ Trials, each on the benches named, with what it gave:
 | KLU in `levels` | an operating point of the full resistance extraction at ff_cold in about 25 s against 9 minutes, and `core_levels` at tt 0.16939 against 0.16934 %FS with the default solver | yes |
 | `set xtrtol=14` in `whole` and `calibrate` (`signoff sim` of a copy of the configuration, tt samples) | 18,300 to 19,700 time points in `calibrate` against 21,500 to 22,800 in run D, the same analysis time (1040 to 1122 s), and the centre pair after calibration moved by up to 0.07 percentage points (sample 4: 0.075 against 0.008 %) | no |
 
-The remaining ways to cut the cost change the design or the plan: a faster calibration clock, which the divide-by-8 sets, or a shorter `whole` bench. The CPU figure stands in `signoff/pending` as `ci_cpu_minutes`. The wall time met its limit in run E, with no margin.
+The remaining ways to cut the cost change the design or the plan: a faster calibration clock, which the divide-by-8 sets, or a shorter `whole` bench. The CPU figure stands in `signoff/pending` as `ci_cpu_minutes`. The wall time met its limit in run E, with no margin, and missed it in runs G (40.3 minutes, 259 CPU minutes) and H (68.0 minutes, 428.7 CPU minutes). Run H ran the same netlists as run G, with the same figures and, in `calibrate` sample 1, 21,587 time points, yet each run took 1.2 to 2.8 times its run G analysis time, so the same work can vary by far more than a fifth between machines of this kind; the datasheet's cost section gives both runs.
